@@ -1,0 +1,14 @@
+op_core: operating point of the core, inputs at 0.600 V
+* The comparator comes from the sign-off netlist and the bias from its schematic netlist, joined by the bench command.
+.include core_cells.spice
+.include spice/llano_core.spice
+
+vrail vdd 0 {vdd}
+ven en 0 {vdd}
+vinp ninp 0 0.6
+rinp ninp inp 139k
+vinm ninm 0 0.6
+rinm ninm inm 300k
+
+xdut vdd 0 en inp inm rail_ok bias_ok llano_core
+.end

@@ -1,0 +1,153 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause
+and the fix that went into the sources. Figures name the simulation that
+showed them.
+
+Narrow devices at L = 20 um have no valid model at ss
+-----------------------------------------------------
+
+A 0.42/20 nfet or pfet stops ngspice at ss with ``Pclm is not positive``
+(model bin 41). The bias pull-up stack and the comparator's leaker were first
+drawn with such devices. Both now use L = 15 um, and a longer device is made
+by putting units in series.
+
+Second stage too weak at ff_hot
+-------------------------------
+
+In the first trip trial at ff_hot the comparator never reported a brown-out.
+Stage 1 could lift d1 only to about 0.8 V, and the 1/2 second-stage nfet could
+not sink the 4 uA of its load there. The nfet is now 4/2, which sinks about
+twice the load at the mirror's gate voltage. The trial then tripped at
+1.6246 V, with 28.7 mV of hysteresis.
+
+Bias start-up stuck on a slow corner ramp
+-----------------------------------------
+
+On the startup bench at ss_cold, with en high during the 10 us ramp, the loop
+stayed at zero current until 0.45 us after the ramp ended. The ten-device
+pull-up stack held the sense node near 0.4 V against the sense nfet's
+leakage, and the normal-Vt start-up device stayed off. The stack now has six
+devices (about 0.1 uA) and the start-up device is an lvt nfet. The loop now
+starts during the ramp and is within 10% at 9.4 us.
+
+Ringing on the supply current
+-----------------------------
+
+The startup bench first gave 7.9 us of settling at ss_cold while every node
+had settled. Trapezoidal integration made the current through the 1 Ohm rail
+source swing by 0.7 uA between time points, which crossed the 10% band. The
+bench runs with Gear integration.
+
+Bus instances cannot be probed
+------------------------------
+
+The operating-point tool failed on ``@m.xdut.xbias.xmpl[8]...`` because
+ngspice reads the bracket as the start of the parameter. Transistors are now
+drawn as single instances; only the ladder's resistors keep bus instances.
+
+Stray labels on a sheet
+-----------------------
+
+xschem exited with code 10 after an edit of the comparator sheet left two
+labels on top of device pins (``overlapped instance``). They were removed, and
+the Makefile keeps xschem's log and fails on its exit code.
+
+Short pfets leak in power-down
+------------------------------
+
+A 1 um pfet_01v8 at L = 0.15 um leaks 57 nA with the full rail across it at
+ff_hot, against 2 pA at L = 0.25 um (operating point, ff_hot, 1.98 V). The
+ladder header (W = 30 um) alone would have drawn about 1.7 uA in power-down.
+Every pfet that sees the rail while off is now at least 0.25 um long, and the
+header is 50/0.25 to stay under 100 Ohm.
+
+POR discharge pfet in its own well
+----------------------------------
+
+With the discharge pfet's well on the capacitor node, the node sits a diode
+drop below vdd, the drain junction forward-biases, and the capacitor charged
+around the resistor: the POR released at a 0.72 V rail at tt. The well is on
+vdd.
+
+POR without reset after a dip to 0.4 V
+---------------------------------------
+
+The discharge pfet alone empties the capacitor only to about the rail plus a
+threshold, so after a dip to 0.4 V the ramp node sat at 0.44 to 0.52 V and
+por_ok never fell. A dip detector now holds the rail's old level on a small
+capacitor and empties the POR capacitor when the rail falls below it.
+
+POR output at very low rails
+----------------------------
+
+Below about 0.6 V no device in the Schmitt trigger conducts, and por_ok rose to
+60 to 100% of the rail. A 77 fF capacitor to vdd sets the Schmitt's state and
+35 fF to vss on por_ok holds it under 11% of the rail against the coupling of
+the flops' reset pins.
+
+Deglitch spread over corners
+----------------------------
+
+A single RC into a Schmitt trigger gave 131 to 180 ns of deglitch delay,
+because the RC product alone changes 1.51 times between ss_cold and ff_hot.
+The deglitch now uses two complementary RC branches, each timed on a rising
+node by a pfet-set threshold near vdd less the pfet threshold, which moves
+against the RC spread, into a set-reset latch. It gives 119 to 137 ns over the
+three corners.
+
+Whole-macro benches too slow
+----------------------------
+
+The first macro scenario (230 us) had not finished after 13 minutes at tt.
+With the sequencer's 569 transistors and the 10 MHz clock, ngspice takes about
+3.5 s of CPU for each simulated microsecond (30 us took 214 s), and neither
+KLU nor looser tolerances changed that much. The macro, ramp, power, lateref
+and outage scenarios were shortened to 50 to 110 us each.
+
+Tap node floating at a low rail
+-------------------------------
+
+In the first full sign-off run the failsafe bench reported rail_ok high on
+the slow ramp from 0.8 V at ss_cold (1.18 V) and ff_hot (0.98 V). With the
+rail at 0.8 V neither transmission gate of the tap mux conducts, so vdiv kept
+the 0.7 V that it had before the rail fell and sat above vrefd. The gates are
+now lvt devices, and a 300 kOhm bleed resistor ties vdiv to the rising tap,
+so vdiv follows the ladder with no gate on. The bleed moves the falling trip
+by under 1 mV.
+
+Sequencer hold failure at ff_hot
+--------------------------------
+
+At ff_hot the whole macro never left SETTLE: the count went 0, 1, 1, 1, 2, 3,
+then 1 for good (power bench, ff_hot). The synthesised netlist has no clock
+tree, so the 10 MHz clock reached the fifteen flops through 30 fF of wire with
+a slow edge, and a counter flop took its own new next-state value on the same
+edge. Alone, with no wire load on the clock, the same netlist counted
+correctly. The transistor-level sequencer now comes from the placed and
+routed netlist of the stock flow, with its clock tree and hold buffers.
+
+Comparator at a rail below 0.9 V
+--------------------------------
+
+At a 0.8 to 0.9 V rail the bias loop cannot reach its operating point and the
+start-up device pulls pbias to vss, so every pbias current source, the four
+second-stage loads among them, is fully on in subthreshold. The starved tail
+cannot lift the first stage's output through the pair's large capacitance,
+and the loads win over the leaker. Two changes help: the second-stage nfet is
+an lvt device, and a pull-down on the bias's idle line (high while the loop
+carries no current) holds the output at brown-out. A window remains while the
+rail climbs slowly from a sag to 0.8 V that does not re-arm the POR: the loop
+then runs in subthreshold, idle falls, and rail_ok is high from 0.85 to
+0.89 V at tt (failsafe bench). It is a listed miss of the failsafe row.
+
+POR and shallow dips
+--------------------
+
+The POR re-arms after dips to 0.4 V and to 0 V, but not after a dip that stays
+at 0.8 V: with a 2 us edge the dip detector's hold node drains with the rail,
+and the capacitor, a diode drop below the old rail, stays above the Schmitt's
+threshold. Weaker clearing and four times the hold capacitance did not
+change that (por bench trial, all three corners). The datasheet gives the
+outage that re-arms the POR.

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan, and who worked concrete cases by hand. A second
+reading of the plan added the cases R9 to R12. This table keeps each finding,
+how serious it is, what was changed, and the bench that now covers it. Rows of
+the project's own configuration are named as ``bench.figure``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bench's clock buffer on the rail charges its clock net in
+       power-down, so the measured power-down current would read about
+       1.2 uA whatever the macro does.
+     - Serious
+     - Every bench cell (clock and pd buffers, output loads) runs from a
+       bench supply that copies the rail; I(vdd) and I(vccd) carry only the
+       macro's pins.
+     - ``power`` bench (rows wake, supply_current, pd_current,
+       pd_sequencer); ``benches/fixtures.spice`` holds the bench cells.
+   * - R2
+     - The bod delay exceeded 1 us at ss_cold with 310 kOhm taps and a slow
+       deglitch.
+     - Serious
+     - Ladder unit about 3.7 kOhm (600 kOhm rail ladder), deglitch 100 to
+       150 ns at every corner.
+     - ``step`` bench at every corner, ss_cold included (row bod_delay).
+   * - R3
+     - With footers only, the rail taps rested at vdd in power-down, so a
+       wake at 1.635 V could report a good rail.
+     - Serious
+     - The rail ladder is cut at its top, so its taps rest at vss while
+       vrefd rests at vref; hys = rail_ok and not mask holds the rising tap
+       until RUN.
+     - ``macro`` bench: wakes with the rail held at 1.615 V and at 1.635 V,
+       where bod must stay asserted (rows function_tt, function).
+   * - R4
+     - A missing or late reference reads as a healthy rail.
+     - Serious
+     - ref_ok, an inverter pair on vref powered by vdd, gates rail_ok ahead
+       of the deglitch and holds the sequencer in SETTLE. It catches an
+       absent reference, not one a few percent low.
+     - ``lateref`` bench, reference 20 us after the rail (row
+       late_reference).
+   * - R5
+     - Headroom at a 1.55 V rail was overstated, and a macro-wide worst
+       device says nothing about the pair.
+     - Moderate
+     - The pair's well is on its common source, W/L at least 15, and the op
+       bench works on a named list of devices that must saturate.
+     - ``op`` bench at every corner (row op_saturation) and ``make op``,
+       which adds 1.55 V at ss_cold with both inputs at 0.600 V.
+   * - R6
+     - The settle count did not cover bias start-up on ramps or after a dip.
+     - Moderate
+     - bias_ok from the bias's zero-current sense; the sequencer counts from
+       a synchronised bias_ok and falls back to SETTLE when it drops.
+     - ``failsafe`` bench (row failsafe), ``startup`` bench (row
+       bias_startup), sequencer testbench ``tests/seq/llano_seq_tb.sv``.
+   * - R7
+     - A short outage may not re-arm the POR, and the flops then wake in
+       any state.
+     - Moderate
+     - Unused states and counts decode to OFF, mask stays raised in the
+       unused code, and the comparator's default holds por_n until the
+       rising trip.
+     - ``outage`` bench, 1 us and 8 us outages (row outage); sequencer
+       testbench forces every unused state and count.
+   * - R8
+     - The CPU budget left out the drawn core's configuration.
+     - Moderate
+     - Budget redone. The whole-macro benches turned out slower than
+       planned (about 3.5 s of CPU per simulated us with the sequencer on
+       transistors), so their scenarios were shortened.
+     - CI's own run time, recorded at each landing.
+   * - R9
+     - A reference that arrives after the rail at 1.50 V or 1.635 V releases
+       por_n below the trip, because vrefd settles through 255 ns after
+       ref_ok rises.
+     - Serious
+     - The sequencer's ready signal is bias_ok and ref_ok, both
+       synchronised, so the mask outlasts vrefd settling by 20 cycles.
+     - ``lateref`` bench at vdd, 1.50 V and 1.635 V (row late_reference).
+   * - R10
+     - An RC POR whose Schmitt threshold is a fraction of the rail gives no
+       reset on a 1 ms ramp or after a dip to 0.4 V.
+     - Serious
+     - The POR charges through a diode-connected pfet, so its release is set
+       by a device threshold, and a dip detector empties the capacitor when
+       the rail falls below its held level.
+     - ``por`` bench: release rail on a 1 ms ramp and a dip to 0.4 V for
+       8 us (row por_reset).
+   * - R11
+     - The por_ramp figure passes when por_n is already high at 0.8 V,
+       because it only looks for a rising edge.
+     - Moderate
+     - The ramp bench also reads the level of por_n when the rail crosses
+       0.8 V; above 0.3 of the rail it returns 0.8 V less the rising trip.
+     - ``ramp`` bench (row por_ramp).
+   * - R12
+     - The start-up figure passes when the bias never starts, because it
+       settles to whatever final current it finds.
+     - Moderate
+     - The bench takes the started loop's current from an operating point,
+       checks it against the 8 uA design value, and fails the figure unless
+       both final currents lie within 10% of it.
+     - ``startup`` bench (row bias_startup).

@@ -1,0 +1,3 @@
+instance with too few tokens
+xdut stage
+.end

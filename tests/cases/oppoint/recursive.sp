@@ -1,0 +1,3 @@
+include that loops back
+.include recursive_inner.sp
+.end

@@ -1,0 +1,2 @@
+* Includes itself
+.include recursive_inner.sp

@@ -1,0 +1,3 @@
+instance of an undefined subcircuit
+xdut a b c comparator
+.end

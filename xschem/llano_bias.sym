@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 100 {}
+T {@symname} -90 -50 0 0 0.3 0.3 {}
+T {@name} -90 -70 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+T {vdd} -95 -8 0 0 0.2 0.2 {}
+L 4 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+T {vss} -95 12 0 0 0.2 0.2 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=en dir=in}
+T {en} -95 32 0 0 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=pbias dir=out}
+T {pbias} 95 -8 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=bias_ok dir=out}
+T {bias_ok} 95 12 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=idle dir=out}
+T {idle} 95 32 0 1 0.2 0.2 {}

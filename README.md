@@ -1,0 +1,108 @@
+# llano-watch
+
+llano-watch is a brown-out and power-on-reset hard macro for the 1.8 V core
+rail of a SKY130 optical-transceiver chip. It holds the CDR and the laser
+driver in reset before a sagging rail corrupts them. Its falling trip point is
+1.620 V untrimmed, with about 29 mV of hysteresis, and it never trips inside
+the 1.71 to 1.98 V operating range. A power-down input stops every analog
+path, and a wake-up sequencer brings the macro back to a valid output.
+
+## Design
+
+```
+             vref ──┬───────────────┐
+                    │ ref ladder    │ ref_ok (inverter pair)
+   vdd ──header──┐  │ 2 x 162 units ├──────────────────────┐
+                 │  │ tap vrefd     │                      │
+       rail ladder  └─────┬─────────┘                      │
+       162 units          │ vrefd (inm)                     │
+       taps 60 / 59 ─mux──┼── vdiv (inp)                    │
+                 ▲        ▼                                 ▼
+                 │   ┌──────────┐ rail_ok ┌──────────────────────┐  bod
+             hys │   │ llano_cmp├────────►│ llano_dgl            ├──────►
+                 │   └────▲─────┘         │ deglitch, hys gate,  │  por_n
+                 │        │ pbias         │ output gating        ├──────►
+                 │   ┌────┴─────┐         └──▲──────▲─────▲──────┘
+                 │   │llano_bias│ bias_ok    │mask  │     │por_ok
+                 │   └────▲─────┘            │      │  ┌──┴──────┐
+                 │        │ en      ┌────────┴──┐   │  │llano_por│
+                 └────────┴─────────┤ llano_seq ├◄──┘  └─────────┘
+                          clk, pd ─►│ (vccd)    │ rst_n = por_ok
+                                    └───────────┘
+```
+
+A res_high_po ladder divides the rail to about 0.6 V, and a second ladder of
+the same unit resistor divides the 1.2 V reference to the same level. A
+two-stage comparator with a common-centroid pfet_01v8_lvt input pair compares
+the two. Its own output, gated by the sequencer's mask, selects the falling or
+the rising tap of the rail ladder, which gives the hysteresis. A beta-multiplier
+bias feeds the comparator. A reference-free POR holds the sequencer in reset
+until the rail can carry logic, and the deglitch block forms the outputs:
+
+| Output | Equation |
+|---|---|
+| bod | mask or not (deglitched rail_ok and ref_ok) |
+| por_n | por_ok and not bod |
+
+The design is fail-safe. The comparator reports a good rail only after a true
+crossing: in power-down the rail ladder is cut at its top, so its taps rest at
+vss while the reference tap rests at vref; a small always-on leaker pulls the
+comparator's output to brown-out whenever its bias or headroom is missing; and
+a missing reference clears ref_ok. Because the rail and the reference are
+divided by one unit resistor, process and temperature cancel in the ratio and
+the trip point needs no trim.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | Core rail, monitored; supplies the analog blocks |
+| vccd | supply | Sequencer cells; the same rail on the chip, a separate pin so its current is measured apart |
+| vss | ground | |
+| vref | input | 1.200 V reference; only gates, poly and nfet diffusion touch it |
+| clk | input | 10 MHz always-on clock |
+| pd | input | Power-down request, active high |
+| por_n | output | Reset of the CDR and laser driver, active low |
+| bod | output | Brown-out flag, active high; asserted in power-down and while masked |
+
+## Results
+
+Every figure below is from the schematic netlists (leaves netlisted by xschem,
+sequencer as synthesised kit cells) in ngspice, made by `signoff run
+signoff/llano_watch.toml`; no figure is extracted or from a model yet. The
+limits are the specification's.
+
+RESULTS_TABLE
+
+The full list of what is not met or not built yet is `signoff/pending`, which
+CI prints.
+
+## Using it
+
+You need the tools of the chip machine (ngspice, xschem, Yosys, Icarus
+Verilog, the sky130A kit under `PDK_ROOT`) and the sign-off command
+`signoff`, which judges every figure against the specification. Only a run
+that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that
+failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the netlists and runs the whole macro at typical, printing its trip points, bod delay, wake-up time and currents |
+| `make test` | Builds everything from source, runs the unit tests and the sequencer testbench, then `signoff run signoff/llano_watch.toml` |
+| `make op` | Operating points of the core at the three corners and at a 1.55 V rail at ss_cold |
+
+On a fresh machine, `make sim` and `make test` do all the set-up that they
+need; `.ci/run` installs the packages first and then calls `make test`.
+
+## Layout of the sources
+
+| Folder | Content |
+|---|---|
+| `xschem/` | Leaf schematics and symbols: llano_bias, llano_ladder, llano_cmp, llano_por, llano_dgl |
+| `spice/` | Levels above, in SPICE: llano_core, llano_afe, llano_watch |
+| `rtl/`, `syn/` | The sequencer in SystemVerilog and its Yosys script |
+| `benches/` | ngspice decks of every row, and the bench fixtures |
+| `tools/` | The operating-point tool, the sequencer's netlist writer, and the summary scripts |
+| `tests/` | The sequencer testbench and the operating-point tool's test cases |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | The design review and the design notes |
