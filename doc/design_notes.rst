@@ -151,3 +151,24 @@ and the capacitor, a diode drop below the old rail, stays above the Schmitt's
 threshold. Weaker clearing and four times the hold capacitance did not
 change that (por bench trial, all three corners). The datasheet gives the
 outage that re-arms the POR.
+
+Sequencer flops flipped by the integration method
+-------------------------------------------------
+
+At ff_hot the macro bench reported bod high at 1.76 V during the sag: the
+sequencer had fallen from RUN to OFF at 32.1 us. Saving its nets showed two
+count flops changing state 0.3 ns before the clock's falling edge, with no
+edge on their clocks and their D inputs low, and node voltages 40 mV above the
+rail; the leaf clocks then rang by +-20 mV from one time step to the next.
+These are the marks of ngspice's trapezoidal integration, not of the circuit.
+A 2 ns step limit moved the upset elsewhere (RUN came 12.6 us late); Gear
+integration gave a clean count and no upset through the sag (macro bench,
+ff_hot, first 34 us). Every run now uses ``method=gear``, set in the sign-off
+configuration, at about 1.7 times the CPU time.
+
+Provenance of the POR and deglitch sheets
+-----------------------------------------
+
+The instances and wires of the first llano_por and llano_dgl sheets were
+placed by a short placement script that was not kept. The sheets themselves
+are the sources; the device sizes and the notes beside them are the design's.

@@ -68,7 +68,7 @@ the trip point needs no trim.
 ## Results
 
 Every figure below is from the schematic netlists (leaves netlisted by xschem,
-sequencer as synthesised kit cells) in ngspice, made by `signoff run
+sequencer as the placed and routed kit cells) in ngspice, made by `signoff run
 signoff/llano_watch.toml`; no figure is extracted or from a model yet. The
 limits are the specification's.
 
@@ -100,9 +100,10 @@ need; `.ci/run` installs the packages first and then calls `make test`.
 |---|---|
 | `xschem/` | Leaf schematics and symbols: llano_bias, llano_ladder, llano_cmp, llano_por, llano_dgl |
 | `spice/` | Levels above, in SPICE: llano_core, llano_afe, llano_watch |
-| `rtl/`, `syn/` | The sequencer in SystemVerilog and its Yosys script |
+| `rtl/` | The sequencer in SystemVerilog |
+| `flow/`, `mk/` | The sequencer's place-and-route configuration and script, and the make rules that turn its routed netlist into kit cells |
 | `benches/` | ngspice decks of every row, and the bench fixtures |
 | `tools/` | The operating-point tool, the sequencer's netlist writer, and the summary scripts |
-| `tests/` | The sequencer testbench and the operating-point tool's test cases |
+| `tests/` | The sequencer testbench, the operating-point tool's test cases, and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | The design review and the design notes |
