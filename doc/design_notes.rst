@@ -158,13 +158,16 @@ Sequencer flops flipped by the integration method
 At ff_hot the macro bench reported bod high at 1.76 V during the sag: the
 sequencer had fallen from RUN to OFF at 32.1 us. Saving its nets showed two
 count flops changing state 0.3 ns before the clock's falling edge, with no
-edge on their clocks and their D inputs low, and node voltages 40 mV above the
+edge on their clocks and the D input of count_0 low, and node voltages 40 mV above the
 rail; the leaf clocks then rang by +-20 mV from one time step to the next.
 These are the marks of ngspice's trapezoidal integration, not of the circuit.
 A 2 ns step limit moved the upset elsewhere (RUN came 12.6 us late); Gear
 integration gave a clean count and no upset through the sag (macro bench,
-ff_hot, first 34 us). Every run now uses ``method=gear``, set in the sign-off
-configuration, at about 1.7 times the CPU time.
+ff_hot, first 34 us), in 10 minutes where the trapezoidal run took 6. Damped
+trapezoidal steps (xmu = 0.4 and 0.2) had not finished after 11 minutes and
+were stopped. Every run now uses ``method=gear``, set in the sign-off
+configuration, and the five benches that simulate the sequencer on
+transistors, with the failsafe bench, may take up to 90 minutes each.
 
 Provenance of the POR and deglitch sheets
 -----------------------------------------

@@ -36,4 +36,4 @@ build/seq/llano_seq.spice: build/seq/llano_seq.json tools/seq_spice.py
 
 # Run the RTL testbench
 seq-test:
-	bash tests/seq/bench.sh
+	bash tests/seq/bench.sh --check

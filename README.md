@@ -72,7 +72,32 @@ sequencer as the placed and routed kit cells) in ngspice, made by `signoff run
 signoff/llano_watch.toml`; no figure is extracted or from a model yet. The
 limits are the specification's.
 
-RESULTS_TABLE
+All figures are from one run, made from commit e8e705d on a clean clone by
+`.ci/run` on 2026-12-25. The mismatch figures come from 30 fixed-seed
+samples at each corner. The "From" column gives the netlist
+behind each figure.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| function_tt, function: failed checks of the whole-macro scenario | 0 | 0 | 0 | 0 | schematic |
+| trip_fall: falling trip, nominal | 1.590 to 1.650 V | 1.6226 V | 1.6228 V | 1.6321 V | schematic |
+| trip_fall: mean and sigma of 30 samples | mean +-3 sigma within 1.590 to 1.650 V | 1.6239 V, 3.2 mV | 1.6239 V, 3.3 mV | 1.6333 V, 3.2 mV | schematic |
+| hysteresis, nominal | 20 to 40 mV | 29.2 mV | 28.7 mV | 28.9 mV | schematic |
+| bod_delay: 1.70 to 1.55 V step | at most 1 us | 0.43 us | 0.50 us | 0.37 us | schematic |
+| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 147 mV | 57 mV | 318 mV | schematic |
+| wake: pd falling to a valid bod | at most 5 us | 2.35 us | 2.44 us | 2.45 us | schematic |
+| supply_current: analog, enabled | at most 20 uA (tt) | 7.40 uA | 6.13 uA | 9.68 uA | schematic |
+| pd_current: analog, power-down | at most 200 nA (ff_hot) | 16.4 nA | 18.4 nA | 15.1 nA | schematic |
+| pd_sequencer: sequencer in power-down, clock running | reported | 2.91 uA | 2.92 uA | 4.25 uA | kit cells |
+| offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 3.07 mV (missed) | | | schematic |
+| bias_startup: settling after a ramp and after enable | at most 2 us | 0.20 us | 0.23 us | 0.19 us | schematic |
+| seq_bench: failed checks of the sequencer testbench | 0 | 0 of 63 | | | RTL |
+| flow: violations; worst slack at slow and fast corners | 0; at least 0 ns | 0; 0.622 ns, 0.161 ns | | | routed |
+| por_reset: failed checks; release rail on a 1 ms ramp, reset after a dip to 0.4 V (own row) | 0; above 1.1 V | 0; 1.40 V | 0; 1.51 V | 0; 1.17 V | schematic |
+| op_saturation: worst vds - vdsat of the devices that must saturate (own row) | at least 0 mV | 236 mV | 360 mV | 50 mV | schematic |
+| failsafe: rail_ok with bias forced off and on a slow ramp from 0.8 V (own row) | 0 errors | 1 (missed) | 1 (missed) | 0 | schematic |
+| late_reference, outage: failed checks (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| trip_fall and bod_delay on the extracted core; model_trip; por_ramp_model | | not run: no layout and no model yet | | | |
 
 The full list of what is not met or not built yet is `signoff/pending`, which
 CI prints.
