@@ -167,7 +167,9 @@ ff_hot, first 34 us), in 10 minutes where the trapezoidal run took 6. Damped
 trapezoidal steps (xmu = 0.4 and 0.2) had not finished after 11 minutes and
 were stopped. Every run now uses ``method=gear``, set in the sign-off
 configuration, and the five benches that simulate the sequencer on
-transistors, with the failsafe bench, may take up to 90 minutes each.
+transistors, with the failsafe bench, may take up to 90 minutes each. In the
+first full runs with Gear they took 10 to 40 minutes each, and the whole run
+53 to 62 minutes on 8 cores.
 
 Provenance of the POR and deglitch sheets
 -----------------------------------------

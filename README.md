@@ -72,7 +72,7 @@ sequencer as the placed and routed kit cells) in ngspice, made by `signoff run
 signoff/llano_watch.toml`; no figure is extracted or from a model yet. The
 limits are the specification's.
 
-All figures are from one run, made from commit e8e705d on a clean clone by
+All figures are from one run, made from commit 19e040a on a clean clone by
 `.ci/run` on 2026-12-25. The mismatch figures come from 30 fixed-seed
 samples at each corner. The "From" column gives the netlist
 behind each figure.
@@ -118,6 +118,17 @@ failed is on the pending list.
 
 On a fresh machine, `make sim` and `make test` do all the set-up that they
 need; `.ci/run` installs the packages first and then calls `make test`.
+The tools need OpenROAD-flow-scripts in `FLOW_HOME` too, for the sequencer's
+place and route.
+
+Expect `make test` to take about an hour on 8 cores (53 minutes in the run
+that the results name, 51 of them in `signoff run`). Five benches simulate the
+sequencer's routed cells as transistors with a 10 MHz clock; in that run they
+took 10 to 33 minutes each, the longest being the whole-macro scenario at
+ff_hot. That is well over the 30 minutes that the specification aims CI at.
+`make sim` runs its five benches one after another at tt; in that run the same
+benches took 27 (macro), 17 (ramp) and 11 (power) minutes, and under a minute
+each for trip and step, so expect about an hour.
 
 ## Layout of the sources
 
