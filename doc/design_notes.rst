@@ -169,7 +169,18 @@ were stopped. Every run now uses ``method=gear``, set in the sign-off
 configuration, and the five benches that simulate the sequencer on
 transistors, with the failsafe bench, may take up to 90 minutes each. In the
 first full runs with Gear they took 10 to 40 minutes each, and the whole run
-53 to 62 minutes on 8 cores.
+53 to 62 minutes on 8 cores. The first Gear run still had the default
+30-minute limit, and the macro bench was stopped at it at all three corners.
+
+Planted sequencer fault read as a crash
+---------------------------------------
+
+The first clean-clone run with the planted sequencer fault ended in a failed
+faults check: the testbench stopped with ``$fatal`` when a check failed, and
+sign-off took the run as one that gave no value, which is no catch. The
+testbench now prints its count and finishes; the bench script prints the
+figure, and with ``--check`` (as ``make seq-test`` calls it) exits 1 on any
+failed check. A testbench that times out still stops with ``$fatal``.
 
 Provenance of the POR and deglitch sheets
 -----------------------------------------
