@@ -67,17 +67,17 @@ C {lab_pin.sym} 580 400 0 0 {name=l38 lab=inm}
 C {lab_pin.sym} 620 430 0 1 {name=l39 lab=d2}
 C {lab_pin.sym} 620 400 0 1 {name=l40 lab=cs}
 T {Mirror load, reference side on the diode} 0 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1 W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=d2}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=d2}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=ML2 W=4 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=ML2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l49 lab=d1}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=d2}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {W/L 1/4 in strong inversion and 64 um2 a side: load offset about half of the pair's, bod delay about 80 ns longer than at 16 um2} 260 560 0 0 0.2 0.2 {}
+T {W/L 1 and 64 um2 a side: d2 sits at the second stage's gate level at every corner, so the pair's drains balance and the trip stays centred} 260 560 0 0 0.2 0.2 {}
 T {Second stage} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MS2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, 4/2: sinks well over the 4 uA load at the mirror's gate voltage, and wins against the subthreshold loads while the tail is starved at a 0.8 to 0.9 V rail} 40 840 0 0 0.2 0.2 {}
