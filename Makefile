@@ -5,16 +5,22 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 SIGNOFF ?= signoff
 CONFIG := signoff/llano_watch.toml
+CORE_CONFIG := signoff/llano_core.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := llano_bias llano_ladder llano_cmp llano_por llano_dgl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN := llano_bias llano_cmp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC ?= magic
+KLAYOUT ?= klayout
 
-.PHONY: all netlists sim test unit op clean
+.PHONY: ipd all netlists lvs-netlists layout layout-png sim test unit op clean
 
-all: netlists build/seq/llano_seq.spice
+all: netlists lvs-netlists layout build/seq/llano_seq.spice
 
 include mk/seq.mk
 include mk/flow.mk
+include mk/crossings.mk
 
 # Netlist the leaf schematics
 # xschem exits without a netlist when HOME has no .xschem folder.
@@ -27,16 +33,53 @@ build/xschem/%.spice: xschem/%.sch
 
 netlists: $(NETLISTS)
 
+# Netlist the drawn leaves for LVS
+# Wire loads carry lvs_ignore=open, so this netlist leaves them out.
+build/lvs/%.spice: xschem/%.sch
+	@echo "xschem: LVS netlist of $<"
+	@mkdir -p build/lvs $(HOME)/.xschem
+	@test -f $(XSCHEMRC) || { echo "xschem: kit rc file not found: $(XSCHEMRC)" >&2; exit 1; }
+	$(XSCHEM) -n -s -q -x -l build/lvs/$*.log --rcfile $(XSCHEMRC) --tcl 'set lvs_ignore 1; set top_is_subckt 1; set undo_type memory' -o build/lvs $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem: no subcircuit in $@" >&2; exit 1; }
+	@! grep -q '^CW' $@ || { echo "xschem: wire load left in $@" >&2; exit 1; }
+
+# Join the core's level and its leaves as the schematic that LVS compares
+build/lvs/llano_core.spice: spice/llano_core.spice $(DRAWN:%=build/lvs/%.spice)
+	@echo "lvs: writing $@"
+	cat $^ > $@
+
+lvs-netlists: build/lvs/llano_core.spice
+
+# Draw the core in Magic
+build/layout/llano_core.gds: layout/llano_core.tcl
+	@echo "magic: drawing llano_core"
+	@mkdir -p build/layout
+	@test -f $(MAGICRC) || { echo "magic: kit rc file not found: $(MAGICRC)" >&2; exit 1; }
+	rm -f build/layout/*.mag $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/llano_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic: no GDS written, see build/layout/magic.log" >&2; exit 1; }
+
+layout: build/layout/llano_core.gds
+
+# Plot the layout for the documents
+doc/llano_core_layout.png: build/layout/llano_core.gds tools/layout_png.py
+	@echo "klayout: plotting $<"
+	$(KLAYOUT) -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
+
+layout-png: doc/llano_core_layout.png
+
 # Run the whole macro at typical
 sim: all
 	@$(PYTHON) tools/sim_summary.py $(CONFIG)
 
-# Run the unit tests, the sequencer bench and the whole sign-off
+# Run the unit tests, the sequencer bench and the whole sign-off of both configurations
 unit:
 	@echo "test: operating-point tool"
 	$(PYTHON) -m pytest -q tools/tests
 
 test: all unit seq-test
+	@echo "test: signoff run $(CORE_CONFIG)"
+	$(SIGNOFF) run $(CORE_CONFIG)
 	@echo "test: signoff run $(CONFIG)"
 	$(SIGNOFF) run $(CONFIG)
 
@@ -48,6 +91,13 @@ op: all
 	done
 	@echo "op: ss_cold at a 1.55 V rail"
 	$(SIGNOFF) sim $(CONFIG) op --corner ss_cold --at vdd=1.55
+
+# Power-down current of each block and each supply pin at the three corners
+ipd: all
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "ipd: $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) ipd --corner $$corner --out build/ipd/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 op_core: operating point of the core, inputs at 0.600 V
-* The comparator comes from the sign-off netlist and the bias from its schematic netlist, joined by the bench command.
+* The core comes from core_cells.spice, which the bench command writes for each view.
 .include core_cells.spice
-.include spice/llano_core.spice
 
 vrail vdd 0 {vdd}
 ven en 0 {vdd}

@@ -68,6 +68,7 @@ class Device:
     path: str
     model: str
     values: dict = field(default_factory=dict)
+    nets: dict = field(default_factory=dict)
 
     @property
     def kind(self):
@@ -252,7 +253,15 @@ def lookup(scope, name):
     return None
 
 
-def walk(scope, prefix, chain, devices):
+def walk(scope, prefix, chain, devices, ports=None):
+    ports = ports or {}
+
+    # Name a net as the top level sees it
+    def net(node):
+        if node in ports:
+            return ports[node]
+        return f"{prefix}.{node}" if prefix else node
+
     for instance in scope.instances:
         path = f"{prefix}.{instance.name}" if prefix else instance.name
         definition = lookup(scope, instance.subckt)
@@ -263,14 +272,16 @@ def walk(scope, prefix, chain, devices):
                               f"{definition.name}, which has {len(definition.ports)} ports")
             if definition in chain:
                 raise OpError(f"{instance.origin}: subcircuit {definition.name} instantiates itself")
-            walk(definition, path, [*chain, definition], devices)
+            inner = {port: net(node) for port, node in zip(definition.ports, instance.nodes)}
+            walk(definition, path, [*chain, definition], devices, inner)
         elif kit:
             model = kit[1]
             expected = PORT_COUNT.get(model, 4)
             if len(instance.nodes) != expected:
                 raise OpError(f"{instance.origin}: {instance.name} gives {len(instance.nodes)} nodes to "
                               f"{instance.subckt}, which has {expected} ports")
-            devices.append(Device(path, model))
+            nets = dict(zip(("d", "g", "s", "b"), (net(node) for node in instance.nodes)))
+            devices.append(Device(path, model, nets=nets))
         elif not instance.subckt.startswith(KIT_PREFIX):
             raise OpError(f"{instance.origin}: {instance.name} instantiates undefined subcircuit {instance.subckt}")
 
@@ -387,13 +398,43 @@ def must_patterns(patterns, lists):
     return found
 
 
+def terminal_entry(pattern):
+    fields = pattern.split()
+    wanted = {}
+    for field_text in fields[1:]:
+        key, _, value = field_text.partition("=")
+        if key not in ("d", "g", "s", "b") or not value or key in wanted:
+            raise OpError(f"must-saturate entry {pattern!r}: terminals are d=, g=, s= and b=, each once")
+        wanted[key] = value
+    if "=" in fields[0] or not wanted:
+        raise OpError(f"must-saturate entry {pattern!r} names no model before its terminals")
+    return fields[0], wanted
+
+
+def matches(device, pattern):
+    if "=" not in pattern:
+        return fnmatch.fnmatchcase(device.path, pattern)
+
+    # Match a model and its terminal nets; drain and source may be swapped
+    model, wanted = terminal_entry(pattern)
+    if not fnmatch.fnmatchcase(device.model, model):
+        return False
+    for key in ("g", "b"):
+        if key in wanted and not fnmatch.fnmatchcase(device.nets.get(key, ""), wanted[key]):
+            return False
+    ends = [device.nets.get("d", ""), device.nets.get("s", "")]
+    pair = [wanted.get("d", "*"), wanted.get("s", "*")]
+    return any(all(fnmatch.fnmatchcase(end, glob) for end, glob in zip(order, pair))
+               for order in (ends, ends[::-1]))
+
+
 def checked_devices(devices, patterns):
     if not patterns:
         return list(devices)
     for pattern in patterns:
-        if not any(fnmatch.fnmatchcase(device.path, pattern) for device in devices):
+        if not any(matches(device, pattern) for device in devices):
             raise OpError(f"must-saturate pattern {pattern!r} matches no device")
-    return [device for device in devices if any(fnmatch.fnmatchcase(device.path, pattern) for pattern in patterns)]
+    return [device for device in devices if any(matches(device, pattern) for pattern in patterns)]
 
 
 def worst_device(devices):
@@ -438,7 +479,8 @@ def arguments(argv):
     judged = Parser(add_help=False)
     judged.add_argument("--corner", default="-", metavar="NAME", help="label on each report line")
     judged.add_argument("--must", action="append", default=[], metavar="PATTERN",
-                        help="glob on the dotted X path of a device that must saturate")
+                        help="glob on the dotted X path of a device that must saturate, or a model "
+                             "and its terminal nets, as 'pfet_01v8 g=inp d=xdut.d1'")
     judged.add_argument("--must-list", type=Path, action="append", default=[], metavar="FILE",
                         help="file of such patterns, one a line, # comments")
     judged.add_argument("--prefix", default="op.", help="prefix of the figure names (default op.)")

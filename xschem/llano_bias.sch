@@ -151,18 +151,25 @@ C {lab_pin.sym} 1680 750 0 0 {name=l98 lab=en_n}
 C {lab_pin.sym} 1720 780 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1720 750 0 1 {name=l100 lab=vss}
 T {Estimated wire loads, 2 fF a high-impedance node} 0 960 0 0 0.3 0.3 {}
-C {capa.sym} 0 1050 0 0 {name=CW1 value=2f m=1}
+C {capa.sym} 0 1050 0 0 {name=CW1 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 0 1020 0 1 {name=l101 lab=na}
 C {lab_pin.sym} 0 1080 0 1 {name=l102 lab=vss}
-C {capa.sym} 150 1050 0 0 {name=CW2 value=2f m=1}
+C {capa.sym} 150 1050 0 0 {name=CW2 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 150 1020 0 1 {name=l103 lab=pbias}
 C {lab_pin.sym} 150 1080 0 1 {name=l104 lab=vss}
-C {capa.sym} 300 1050 0 0 {name=CW3 value=2f m=1}
+C {capa.sym} 300 1050 0 0 {name=CW3 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 300 1020 0 1 {name=l105 lab=idle}
 C {lab_pin.sym} 300 1080 0 1 {name=l106 lab=vss}
-C {capa.sym} 450 1050 0 0 {name=CW4 value=2f m=1}
+C {capa.sym} 450 1050 0 0 {name=CW4 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 450 1020 0 1 {name=l107 lab=ns}
 C {lab_pin.sym} 450 1080 0 1 {name=l108 lab=vss}
+C {capa.sym} 600 1050 0 0 {name=CW5 value=10f m=1 lvs_ignore=open}
+C {lab_pin.sym} 600 1020 0 1 {name=l141 lab=pbias}
+C {lab_pin.sym} 600 1080 0 1 {name=l142 lab=vss}
+C {capa.sym} 750 1050 0 0 {name=CW6 value=10f m=1 lvs_ignore=open}
+C {lab_pin.sym} 750 1020 0 1 {name=l143 lab=idle}
+C {lab_pin.sym} 750 1080 0 1 {name=l144 lab=vss}
+T {10 fF on pbias and idle, the lines that run to the comparator} 600 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 500 0 0 {name=MPL4 W=0.42 L=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=l125 lab=sl[5]}
 C {lab_pin.sym} 2080 500 0 0 {name=l126 lab=en_n}

@@ -67,17 +67,28 @@ C {lab_pin.sym} 580 400 0 0 {name=l38 lab=inm}
 C {lab_pin.sym} 620 430 0 1 {name=l39 lab=d2}
 C {lab_pin.sym} 620 400 0 1 {name=l40 lab=cs}
 T {Mirror load, reference side on the diode} 0 520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1A W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l45 lab=d2}
 C {lab_pin.sym} -20 600 0 0 {name=l46 lab=d2}
 C {lab_pin.sym} 20 630 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=ML2 W=8 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=ML2A W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l49 lab=d1}
 C {lab_pin.sym} 180 600 0 0 {name=l50 lab=d2}
 C {lab_pin.sym} 220 630 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=vss}
-T {W/L 1 and 64 um2 a side: d2 sits at the second stage's gate level at every corner, so the pair's drains balance and the trip stays centred} 260 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=ML1B W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l209 lab=d2}
+C {lab_pin.sym} 380 600 0 0 {name=l210 lab=d2}
+C {lab_pin.sym} 420 630 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l212 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=ML2B W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=l213 lab=d1}
+C {lab_pin.sym} 580 600 0 0 {name=l214 lab=d2}
+C {lab_pin.sym} 620 630 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 620 600 0 1 {name=l216 lab=vss}
+T {W/L 1 and 64 um2 a side: d2 sits at the second stage's gate level at every corner, so the pair's drains balance and the trip stays centred} 0 665 0 0 0.2 0.2 {}
+T {each side two 4/8 units, drawn A B over B A with a dummy at each row end} 260 545 0 0 0.2 0.2 {}
 T {Second stage} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MS2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, 4/2: sinks well over the 4 uA load at the mirror's gate voltage, and wins against the subthreshold loads while the tail is starved at a 0.8 to 0.9 V rail} 40 840 0 0 0.2 0.2 {}
@@ -135,16 +146,16 @@ C {lab_pin.sym} 1420 730 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1420 700 0 1 {name=l100 lab=vss}
 T {minimum inverters: o2 slews at about 10 V/us, the shoot-through lasts tens of ns} 1240 540 0 0 0.2 0.2 {}
 T {Estimated wire loads, 2 fF a high-impedance node} 800 920 0 0 0.3 0.3 {}
-C {capa.sym} 800 1000 0 0 {name=CW1 value=2f m=1}
+C {capa.sym} 800 1000 0 0 {name=CW1 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 800 970 0 1 {name=l101 lab=cs}
 C {lab_pin.sym} 800 1030 0 1 {name=l102 lab=vss}
-C {capa.sym} 950 1000 0 0 {name=CW2 value=2f m=1}
+C {capa.sym} 950 1000 0 0 {name=CW2 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 950 970 0 1 {name=l103 lab=d1}
 C {lab_pin.sym} 950 1030 0 1 {name=l104 lab=vss}
-C {capa.sym} 1100 1000 0 0 {name=CW3 value=2f m=1}
+C {capa.sym} 1100 1000 0 0 {name=CW3 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1100 970 0 1 {name=l105 lab=d2}
 C {lab_pin.sym} 1100 1030 0 1 {name=l106 lab=vss}
-C {capa.sym} 1250 1000 0 0 {name=CW4 value=2f m=1}
+C {capa.sym} 1250 1000 0 0 {name=CW4 value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1250 970 0 1 {name=l107 lab=o2}
 C {lab_pin.sym} 1250 1030 0 1 {name=l108 lab=vss}
 T {dummies: off, every terminal on cs} 840 180 0 0 0.2 0.2 {}

@@ -199,3 +199,33 @@ def test_failing_ngspice_fails(tmp_path):
 def test_workdir_in_source_folder_refused():
     result = run_tool("run", TWO_LEVEL, "--workdir", CASES)
     assert_fails(result, "holds source files")
+
+
+# Pick devices by their terminal nets, as in an extracted netlist
+
+
+def test_device_nets_follow_ports_to_the_top():
+    _, devices = oppoint.load(TWO_LEVEL, [])
+    stage_nfet = devices[0]
+    assert stage_nfet.nets == {"d": "nd", "g": "gn", "s": "0", "b": "0"}
+
+
+def test_terminal_entry_picks_by_nets_either_way_round():
+    result = run_tool("parse", TWO_LEVEL, CASES / "saved_complete.out", "--must-list", CASES / "must_terminals.txt",
+                      "--corner", "ss_cold")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["op.devices"] == 2
+    assert found["op.worst_margin_mv"] == 250.0
+    assert "* op.worst_device = xdut.xcore.xmn (ss_cold)" in result.stdout.splitlines()
+
+
+def test_terminal_entry_with_wrong_gate_matches_nothing():
+    result = run_tool("parse", TWO_LEVEL, CASES / "saved_complete.out", "--must", "nfet_01v8 g=gp d=nd")
+    assert_fails(result, "nfet_01v8 g=gp d=nd", "matches no device")
+
+
+@pytest.mark.parametrize("entry", ["nfet_01v8 q=gn", "g=gn d=nd", "nfet_01v8 g=gn g=gp"])
+def test_garbled_terminal_entry_fails(entry):
+    result = run_tool("parse", TWO_LEVEL, CASES / "saved_complete.out", "--must", entry)
+    assert_fails(result, "must-saturate entry")
