@@ -84,13 +84,14 @@ test: all unit seq-test
 	$(SIGNOFF) run $(CONFIG)
 
 # Operating points at the three corners and at the low-rail case
+# Each run prints the margins of the schematic and the extracted core side by side.
 op: all
-	@for corner in tt ss_cold ff_hot; do \
-	  echo "op: $$corner"; \
-	  $(SIGNOFF) sim $(CONFIG) op --corner $$corner || exit 1; \
+	@for run in tt ss_cold ff_hot ss_cold:vdd=1.55; do \
+	  corner=$${run%%:*}; at=$${run#$$corner}; out=build/op/$$(echo $$run | tr ":=" "__"); \
+	  echo "op: $$corner$$at"; \
+	  $(SIGNOFF) sim $(CONFIG) op --corner $$corner $${at:+--at $${at#:}} --out $$out || exit 1; \
+	  sed -n '/margins in mV/,$$p' $$out/spec/op/*/command.log; \
 	done
-	@echo "op: ss_cold at a 1.55 V rail"
-	$(SIGNOFF) sim $(CONFIG) op --corner ss_cold --at vdd=1.55
 
 # Power-down current of each block and each supply pin at the three corners
 ipd: all

@@ -441,6 +441,14 @@ def worst_device(devices):
     return min(devices, key=lambda device: (device.margin_mv, device.path))
 
 
+def group_lines(devices, patterns, corner, prefix):
+    lines = []
+    for number, pattern in enumerate(patterns, 1):
+        worst = worst_device([device for device in devices if matches(device, pattern)])
+        lines.append(f"* {corner} {prefix}group {number} {worst.margin_mv:.1f} {worst.path} {pattern}")
+    return lines
+
+
 def report(devices, checked, corner, prefix):
     worst = worst_device(checked)
     width = max(len("device"), *(len(device.path) for device in devices))
@@ -538,7 +546,8 @@ def main(argv=None):
                 raise OpError(f"ngspice output not found: {log}")
         read_values(log.read_text(errors="replace"), devices, log)
 
-        print("\n".join(report(devices, checked, corner, options.prefix)))
+        print("\n".join(report(devices, checked, corner, options.prefix) +
+                        group_lines(devices, patterns, corner, options.prefix)))
         return 0
     except OpError as error:
         print(f"oppoint: error: {error}", file=sys.stderr)

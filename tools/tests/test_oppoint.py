@@ -229,3 +229,11 @@ def test_terminal_entry_with_wrong_gate_matches_nothing():
 def test_garbled_terminal_entry_fails(entry):
     result = run_tool("parse", TWO_LEVEL, CASES / "saved_complete.out", "--must", entry)
     assert_fails(result, "must-saturate entry")
+
+
+def test_group_lines_give_each_entry_its_worst():
+    result = run_tool("parse", TWO_LEVEL, CASES / "saved_complete.out", "--must-list", CASES / "must_terminals.txt",
+                      "--corner", "ss_cold")
+    groups = [line.split() for line in result.stdout.splitlines() if " op.group " in line]
+    assert [(fields[3], fields[4], fields[5]) for fields in groups] == [
+        ("1", "250.0", "xdut.xcore.xmn"), ("2", "650.0", "xdut.xcore.xmp")]
