@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second
-reading of the plan added the cases R9 to R12. This table keeps each finding,
+reading of the plan added the cases R9 to R12, and a review of the plan for
+the drawn core, the low-rail lockout, the model and the clock gating added
+R13 to R16. This table keeps each finding,
 how serious it is, what was changed, and the bench that now covers it. Rows of
 the project's own configuration are named as ``bench.figure``.
 
@@ -113,3 +115,46 @@ the project's own configuration are named as ``bench.figure``.
        checks it against the 8 uA design value, and fails the figure unless
        both final currents lie within 10% of it.
      - ``startup`` bench (row bias_startup).
+   * - R13
+     - With the clock of every flop but the pd synchroniser gated in OFF,
+       the reset synchroniser and the state register never see the edges
+       that release reset, so en and por_n stay low for good.
+     - Serious
+     - The plan gates only the counter and the bias_ok and ref_ok
+       synchronisers in OFF; the reset and pd synchronisers and the state
+       register stay on the free clock. The sequencer has no clock gate yet.
+     - Not run yet: the clock gating belongs to the sequencer and power
+       work that follows. It will be covered by the sequencer testbench and
+       reset test, and by the macro, ramp and power benches on the routed
+       cells.
+   * - R14
+     - The sequencer's power-down current on vccd is mostly the clock power
+       of its free-running flops, so one figure called leakage would be
+       wrong.
+     - Moderate
+     - The plan has the power bench print the sequencer's current with the
+       clock running and with the clock stopped.
+     - Not run yet as a row: it belongs to the sequencer and power work that
+       follows. The ``ipd`` bench already reads vccd with the clock stopped
+       (``ipd.vccd_na``).
+   * - R15
+     - Once the core is drawn, the offset bench loses llano_cmp, the op bench
+       loses its schematic, and deleting the wire loads for LVS would strip
+       them from the schematic simulations.
+     - Moderate
+     - The wire loads inside llano_bias and llano_cmp carry
+       ``lvs_ignore=open``, and make writes a simulation and an LVS netlist
+       of each. The offset bench holds llano_core, and the op bench builds
+       its schematic deck from the simulation netlists and its extracted
+       deck from the sign-off netlist.
+     - ``signoff run`` on both configurations, and ``make op``, which prints
+       both columns.
+   * - R16
+     - A programmable threshold for the 3.3 V I/O rail cannot use the core
+       ladder's tap mux, because every tap is a fraction of vdd and a 1.8 V
+       header cannot take the I/O rail.
+     - Moderate
+     - A later release adds a ladder of its own on the I/O rail with
+       g5v0d10v5 switches and a level-shifted enable, selected at the
+       comparator's input.
+     - Nothing yet: it is later work.
