@@ -1,9 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause
-and the fix that went into the sources. Figures name the simulation that
-showed them.
+Each entry is a failure met while designing, with its cause and the fix that
+went into the sources. Figures name the simulation that showed them.
 
 Narrow devices at L = 20 um have no valid model at ss
 -----------------------------------------------------
@@ -188,3 +187,131 @@ Provenance of the POR and deglitch sheets
 The instances and wires of the first llano_por and llano_dgl sheets were
 placed by a short placement script that was not kept. The sheets themselves
 are the sources; the device sizes and the notes beside them are the design's.
+
+Trip at ff_hot above the other corners
+--------------------------------------
+
+The nominal falling trip read 1.6226 V at tt and 1.6321 V at ff_hot in the
+first full run. The ladder is not the cause: the comparator's own input
+offset, with no mismatch, was 1.50 mV at tt, 1.32 mV at ss_cold and 4.59 mV
+at ff_hot (offset bench, nominal sample), which the falling tap turns into
+4.0, 3.6 and 12.4 mV on the rail. The operating point at the crossing showed
+why. d1 must sit at the second stage's gate level (0.55 V at tt, 0.53 V at
+ff_hot, an lvt nfet), while d2 sits at the mirror diode's Vgs (0.71 V with
+the mirror at W/L 1/4). At ff_hot the lvt pair runs with cs at only 0.84 V,
+so the inm side of the pair had 0.13 V across it, at the edge of
+saturation, and its current followed its drain. The mirror is now W/L 1
+(8/8), which puts d2 near the second stage's gate level at every corner. The
+nominal trip is then 1.6205 V at tt, 1.6207 V at ss_cold and 1.6202 V at
+ff_hot (trip bench, nominal sample), and the pair's worst margin at ff_hot
+rose from 50 mV to 181 mV (``make op``).
+
+Offset stretch, three attempts
+------------------------------
+
+The stretch row offset read 3.07 mV (sigma of 30 samples at tt) with the
+mirror at 2/8. Each attempt below ran the offset bench at tt with the 30
+fixed-seed samples, and the step bench at ss_cold for the bod delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mirror
+     - Offset sigma
+     - bod delay, ss_cold
+     - Nominal trip spread over corners
+   * - 1
+     - 4/16, normal Vt
+     - 2.66 mV
+     - 0.58 us
+     - about 9 mV, as before
+   * - 2
+     - 4/16 to 10/20, lvt, which tracks the second stage
+     - 3.10 to 3.39 mV
+     - 0.58 to 0.79 us
+     - 1.2 mV
+   * - 3
+     - 8/8, normal Vt
+     - 2.86 mV
+     - 0.57 us
+     - 0.5 mV
+
+The third is kept. An lvt nfet longer than 20 um has no model in the kit.
+Note that a sigma from 30 samples is itself uncertain by about 13%, and that
+the samples draw new numbers when a device's model changes.
+
+Power-down current read a charging tail
+---------------------------------------
+
+power.ipd_na read 16.4 nA at tt and 15.1 nA at ff_hot, which leakage at
+85 C cannot do. The ipd bench, which gives each block its own sense of the
+rail, showed that the POR draws almost all of it: its capacitor is still
+charging through the diode-connected pfet 16 to 24 us after the ramp, and
+that current decays to about 1.2 nA after 150 us. The settled currents, 150
+to 200 us after the ramp (ipd bench, schematic, front end only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core
+     - Ladder
+     - POR
+     - Deglitch
+     - vdd pin
+     - vref pin
+     - vccd pin, clock stopped
+     - vdd, 16 to 24 us after the ramp
+   * - tt
+     - 0.04 nA
+     - 0.02 nA
+     - 1.22 nA
+     - 0.03 nA
+     - 1.31 nA
+     - 0.00 nA
+     - 0.83 nA
+     - 16.4 nA
+   * - ss_cold
+     - 0.03 nA
+     - 0.02 nA
+     - 1.27 nA
+     - 0.03 nA
+     - 1.35 nA
+     - 0.00 nA
+     - 158 nA
+     - 18.4 nA
+   * - ff_hot
+     - 0.14 nA
+     - 0.06 nA
+     - 1.42 nA
+     - 0.24 nA
+     - 1.87 nA
+     - 0.33 nA
+     - 8.75 nA
+     - 15.0 nA
+
+The power bench keeps its window, so power.ipd_na includes the tail and
+reads high. The settled vdd current is held by the project's row
+pd_settled, and ``make ipd`` prints the table at each corner. The vccd
+current with the clock stopped at ss_cold, 158 nA against 0.8 nA at tt, is
+not explained yet. All inputs of the sequencer sit at clean levels there.
+A plain ngspice run of the same deck stops in BSIM4's parameter check on
+the hvt pfet of a hold buffer at ss (Dsub and Pclm negative), so that
+device's model at ss is the first suspect. It is listed as pending.
+
+Drawn core
+----------
+
+Magic's first DRC of the core gave 18 latch-up errors (LU.2, n-diffusion
+more than 15 um from a p-tap) in the rows of long nfets, whose guard ring
+alone was too far. The nfet rows now hold p-tap columns. The kit's device
+generators stop under ``units microns`` ("Mcon width must be at least
+0.17um"), so the layout script works in internal units through a small
+conversion proc. With the GDS written by the script as the layout, LVS read
+the bias resistors as res_generic_po; the configurations take the .mag, and
+the GDS serves only the plot. Extraction raised the bod delay at ss_cold from
+0.57 us to 0.76 us: the high-impedance nodes carry 50 to 75 fF each (d1, d2,
+o2, inp, inm) and cs 293 fF with the pair's n-well, against the 2 fF that
+the schematic estimates, mostly from metal2 tracks that run to metal3 trunks
+at the core's left edge. It stays under the 1 us limit.

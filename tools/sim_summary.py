@@ -43,7 +43,7 @@ def main():
 
     # Print the typical figures
     print()
-    print("llano-watch at tt (1.80 V, 27 C), schematic")
+    print("llano-watch at tt (1.80 V, 27 C), extracted core, other blocks from their schematics")
     for name, value in table:
         print(f"  {name:20s} {float(value):10.4g}")
 
