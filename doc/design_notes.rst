@@ -310,8 +310,14 @@ generators stop under ``units microns`` ("Mcon width must be at least
 0.17um"), so the layout script works in internal units through a small
 conversion proc. With the GDS written by the script as the layout, LVS read
 the bias resistors as res_generic_po; the configurations take the .mag, and
-the GDS serves only the plot. Extraction raised the bod delay at ss_cold from
-0.57 us to 0.76 us: the high-impedance nodes carry 50 to 75 fF each (d1, d2,
-o2, inp, inm) and cs 293 fF with the pair's n-well, against the 2 fF that
-the schematic estimates, mostly from metal2 tracks that run to metal3 trunks
-at the core's left edge. It stays under the 1 us limit.
+the GDS serves only the plot.
+
+The first drawn core raised the bod delay at ss_cold from 0.57 us to
+0.76 us, because its high-impedance nodes ran on metal2 tracks to metal3
+trunks at the core's left edge (d1 75 fF, o2 74 fF, cs 293 fF with the
+pair's n-well, against the 2 fF that the schematic estimates). The
+comparator's nets now have local trunks beside the pair and the mirror, and
+the second stage sits in a row next to the pair. That gives d1 32 fF, o2
+17 fF and cs 221 fF, and a bod delay of 0.66 us at ss_cold (step bench,
+extracted core). Of the 90 ns left against the schematic, d1 accounts for
+about 70 ns, and about 12 fF of d1 lies inside the kit's device cells.
