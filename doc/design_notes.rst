@@ -295,10 +295,13 @@ The power bench keeps its window, so power.ipd_na includes the tail and
 reads high. The settled vdd current is held by the project's row
 pd_settled, and ``make ipd`` prints the table at each corner. The vccd
 current with the clock stopped at ss_cold, 158 nA against 0.8 nA at tt, is
-not explained yet. All inputs of the sequencer sit at clean levels there.
-A plain ngspice run of the same deck stops in BSIM4's parameter check on
-the hvt pfet of a hold buffer at ss (Dsub and Pclm negative), so that
-device's model at ss is the first suspect. It is listed as pending.
+one cell's: with each cell of the routed sequencer on its own sense of vccd,
+the hold buffer on reset_n (Xhold9, a dlygate4sd3_1) drew 157.8 nA and every
+other cell under 0.03 nA. Its 0.42/0.5 hvt pfet is off with the full rail
+across it, and at ss the kit's model of that size has a negative Pclm and
+Dsub (a plain ngspice run of the deck stops in BSIM4's parameter check on
+it). The current is the model's, not a circuit fault, and no limit covers it.
+The sequencer's figures at ss_cold include it.
 
 Drawn core
 ----------
