@@ -12,8 +12,12 @@ xref vref 0 bench_reference level={vref}
 
 * unmasked throughout; en follows por_ok, because the sequencer is held in
 * reset, with en low, until the POR releases
+* Delay en by 0.2 us, as the sequencer's reset synchroniser does. With en
+* inside 20 ns of the por_ok edge, rail_ok pulses for 0.1 us at ff_hot.
 vmask nmask 0 0
-xen por_ok en vb 0 bench_drive
+rdelay por_ok ndelay 1meg
+cdelay ndelay 0 200f
+xen ndelay en vb 0 bench_drive
 xmask nmask mask vb 0 bench_drive
 
 xdut vdd 0 vref en mask bias_ok ref_ok por_ok bod por_n llano_afe

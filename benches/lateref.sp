@@ -5,6 +5,7 @@ lateref: por_n while the reference arrives late
 .include benches/fixtures.spice
 
 * rail ramps to vhold in 10 us; the reference steps from 0 V at 30 us
+* The row sets vhold to vdd, 1.50 V and 1.635 V, one run each.
 .param vhold = {vdd}
 vrail nrail 0 pwl(0 0 10u {vhold})
 rrail nrail vdd 1
@@ -25,39 +26,36 @@ xload_por_n por_n vb 0 bench_load
 .control
 set num_threads=1
 save v(vdd) v(por_n)
-let errors = 0
-
-* rail at vdd: low until the reference has settled, released after it
 tran 50n 42u
 let ratio = v(por_n) / (v(vdd) + 1e-3)
+let errors = 0
 let t08 = -1
 meas tran t08 when v(vdd)=0.8 rise=1
-let held = 9
-let released = -9
-meas tran held max ratio from=$&t08 to=30.5u
-meas tran released find ratio at=41u
-if held > 0.3 or released < 0.7
-  echo "lateref: FAIL at vdd (held $&held, released $&released)"
-  let errors = errors + 1
-else
-  echo "lateref: pass at vdd"
-end
+let level = 0
+meas tran level find v(vdd) at=20u
+
+* rail at vdd: low until the reference has settled, released after it
+if level > 1.68
+  let held = 9
+  let released = -9
+  meas tran held max ratio from=$&t08 to=30.5u
+  meas tran released find ratio at=41u
+  if held > 0.3 or released < 0.7
+    echo "lateref: FAIL at vdd (held $&held, released $&released)"
+    let errors = errors + 1
+  else
+    echo "lateref: pass at vdd"
+  end
 
 * rail held below the rising trip: never released
-foreach level 1.50 1.635
-  alterparam vhold = $level
-  reset
-  tran 50n 42u
-  let ratio = v(por_n) / (v(vdd) + 1e-3)
-  let t08 = -1
-  meas tran t08 when v(vdd)=0.8 rise=1
+else
   let held = 9
   meas tran held max ratio from=$&t08 to=42u
   if held > 0.3
-    echo "lateref: FAIL at $level V (por_n/vdd up to $&held)"
+    echo "lateref: FAIL at $&level V (por_n/vdd up to $&held)"
     let errors = errors + 1
   else
-    echo "lateref: pass at $level V"
+    echo "lateref: pass at $&level V"
   end
 end
 echo "errors = $&errors"

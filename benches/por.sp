@@ -1,8 +1,31 @@
-por: POR release on a 1 ms ramp and re-arm after a dip to 0.4 V
+por: POR release, re-arm level and reset after dips to 0.4 V and 0.8 V
 .include benches/fixtures.spice
 
-* 1 ms ramp to vdd, then a dip to 0.4 V for 8 us at 1.2 ms, back on a 10 us ramp
-vrail nrail 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.2001m 0.4 1.2081m 0.4 1.2181m {vdd} 1.25m {vdd})
+* 1 ms ramp to vdd, then a slow fall at 10 mV/us to 0.5 V and a 10 us ramp back,
+* a dip to 0.4 V for 8 us and a sag to 0.8 V for 20 us, each back on a 10 us ramp
+.param tfall = 1.1m
+.param tlow = {tfall + (vdd - 0.5) / 10k}
+.param tback = {tlow + 10u}
+.param tdip = {tback + 60u}
+.param tdip1 = {tdip + 0.1u}
+.param tdip2 = {tdip1 + 8u}
+.param tdip3 = {tdip2 + 10u}
+.param tsag = {tdip3 + 60u}
+.param tsag1 = {tsag + 2u}
+.param tsag2 = {tsag1 + 20u}
+.param tsag3 = {tsag2 + 10u}
+.param tend = {tsag3 + 60u}
+.csparam tfall = {tfall}
+.csparam tlow = {tlow}
+.csparam tdip1 = {tdip1}
+.csparam tdip2 = {tdip2}
+.csparam tsag = {tsag}
+.csparam tsag1 = {tsag1}
+.csparam tsag2 = {tsag2}
+.csparam tend = {tend}
+.func rail(t) {pwl(t, 0,0, 1m,vdd, tfall,vdd, tlow,0.5, tback,vdd, tdip,vdd, tdip1,0.4, tdip2,0.4,
++ tdip3,vdd, tsag,vdd, tsag1,0.8, tsag2,0.8, tsag3,vdd, tend,vdd)}
+brail nrail 0 v = rail(time)
 rrail nrail vdd 1
 
 xdut vdd 0 por_ok llano_por
@@ -11,7 +34,7 @@ cload por_ok 0 30f
 .control
 set num_threads=1
 save v(vdd) v(por_ok)
-tran 100n 1.25m
+tran 100n $&tend
 let over = v(por_ok) - 0.5 * v(vdd)
 let ratio = v(por_ok) / (v(vdd) + 1e-3)
 let errors = 0
@@ -26,18 +49,45 @@ else
   echo "por: pass released at $&vrel V on the 1 ms ramp"
 end
 
-* the dip must pull por_ok low, and it must come back
+* re-arm rail on the slow fall, at least 1.0 V and 0.1 V under the release
+let vrearm = -1
+meas tran vrearm find v(vdd) when over=0 fall=1 from=$&tfall to=$&tlow
+let vtop = vrel - 0.1
+if vrearm < 1.0 or vrearm > vtop
+  echo "por: FAIL re-armed at $&vrearm V on the slow fall (window 1.0 to $&vtop V)"
+  let errors = errors + 1
+else
+  echo "por: pass re-armed at $&vrearm V on the slow fall"
+end
+
+* the dip to 0.4 V must pull por_ok low, and it must come back
 let dipped = 9
 let back = -9
-meas tran dipped min ratio from=1.2081m to=1.2181m
-meas tran back find ratio at=1.249m
+let tbefore = tsag - 1u
+meas tran dipped min ratio from=$&tdip1 to=$&tdip2
+meas tran back find ratio at=$&tbefore
 if dipped > 0.3 or back < 0.7
   echo "por: FAIL no reset from the dip to 0.4 V (low $&dipped, back $&back)"
   let errors = errors + 1
 else
   echo "por: pass reset from the dip to 0.4 V"
 end
+
+* the sag that stays at 0.8 V must hold por_ok low to its end
+let sagged = 9
+let after = -9
+let tsettle = tsag1 + 1u
+meas tran sagged max ratio from=$&tsettle to=$&tsag2
+let tlast = tend - 1u
+meas tran after find ratio at=$&tlast
+if sagged > 0.3 or after < 0.7
+  echo "por: FAIL no reset from the sag to 0.8 V (high $&sagged, back $&after)"
+  let errors = errors + 1
+else
+  echo "por: pass reset from the sag to 0.8 V"
+end
 echo "release_v = $&vrel"
+echo "rearm_v = $&vrearm"
 echo "errors = $&errors"
 .endc
 .end

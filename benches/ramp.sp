@@ -5,7 +5,9 @@ ramp: por_n on a 10 us rail ramp against the rising trip
 .include benches/fixtures.spice
 
 * 10 us ramp to vdd, then down to 1.55 V and a slow 2 mV/us ramp through the rising trip
-.func rail(t) {pwl(t, 0,0, 10u,vdd, 30u,vdd, 33u,1.55, 36u,1.55, 38u,1.60, 78u,1.68)}
+* The sag waits until 26 us, because the macro is released late at ss_cold.
+* The slow part spans 1.625 V to 1.675 V, which holds the rising trip of all three corners.
+.func rail(t) {pwl(t, 0,0, 10u,vdd, 26u,vdd, 29u,1.55, 32u,1.55, 34u,1.625, 59u,1.675)}
 brail nrail 0 v = rail(time)
 rrail nrail vdd 1
 bccd nccd 0 v = rail(time)
@@ -24,12 +26,12 @@ xload_por_n por_n vb 0 bench_load
 .control
 set num_threads=1
 save v(vdd) v(por_n)
-tran 50n 78u
+tran 50n 59u
 let over = v(por_n) - 0.5 * v(vdd)
 
 * rising trip from the slow ramp
 let vrise = -1
-meas tran vrise find v(vdd) when over=0 rise=1 from=38u
+meas tran vrise find v(vdd) when over=0 rise=1 from=34u
 if vrise < 0
   echo "ramp: por_n never rose on the slow ramp"
   quit 1

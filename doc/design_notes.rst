@@ -149,7 +149,8 @@ at 0.8 V: with a 2 us edge the dip detector's hold node drains with the rail,
 and the capacitor, a diode drop below the old rail, stays above the Schmitt's
 threshold. Weaker clearing and four times the hold capacitance did not
 change that (por bench trial, all three corners). The datasheet gives the
-outage that re-arms the POR.
+outage that re-arms the POR. This entry is superseded by the low-rail lockout
+below.
 
 Sequencer flops flipped by the integration method
 -------------------------------------------------
@@ -324,3 +325,89 @@ the second stage sits in a row next to the pair. That gives d1 32 fF, o2
 17 fF and cs 221 fF, and a bod delay of 0.66 us at ss_cold (step bench,
 extracted core). Of the 90 ns left against the schematic, d1 accounts for
 about 70 ns, and about 12 fF of d1 lies inside the kit's device cells.
+
+Low-rail lockout in the POR
+---------------------------
+
+The first cut's comparator could report a good rail at 0.85 to 0.89 V on a
+slow return from a sag to 0.8 V (failsafe bench, tt and ss_cold), and the
+POR did not re-arm after such a sag, so por_n could be released 0.75 V below
+the trip. The POR now has a re-arm level of its own: a falling rail pulls
+the held node (hold, on a 0.3 pF MIM capacitor charged through a normal-Vt
+pfet) down with it, part of that discharge is mirrored four times into a
+long pfet diode, and once the rail is below that diode's Vsg plus an nfet
+threshold the capacitor is emptied and por_ok falls. The sequencer is then
+reset to OFF, which drops en and raises the mask, and the wake runs again
+only above the release level. On a fall at 10 mV/us the por bench gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release, 1 ms ramp
+     - Re-arm, 10 mV/us fall
+     - Difference
+   * - tt
+     - 1.401 V
+     - 1.186 V
+     - 0.21 V
+   * - ss_cold
+     - 1.514 V
+     - 1.079 V
+     - 0.44 V
+   * - ff_hot
+     - 1.182 V
+     - 1.048 V
+     - 0.13 V
+
+Three designs failed on the way. A detector referred to the rail's old peak
+re-armed at 1.4 to 1.6 V at ff_hot, above the 1.18 V release. An lvt pfet
+charging hold leaked it back into a falling rail, so hold stayed 0.19 V
+above the rail and never triggered; the device is now normal Vt. Latching
+variants settled at in-between levels and drew up to 26 uA at ff_hot. A
+detector that is biased at all times, even through a 0.42/15 device, drew
+about 1.1 uA at ff_hot and 1.98 V, so the level comes from the discharge
+current of the falling rail instead, and it depends on the fall rate
+(POR alone, re-arm rail for falls of 1, 10, 100 and 1000 mV/us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 mV/us
+     - 10 mV/us
+     - 100 mV/us
+     - 1000 mV/us
+   * - tt
+     - 0.995 V
+     - 1.186 V
+     - 1.323 V
+     - 1.203 V
+   * - ss_cold
+     - 1.169 V
+     - 1.079 V
+     - 0.975 V
+     - 0.864 V
+   * - ff_hot
+     - 1.001 V
+     - 1.048 V
+     - 1.279 V
+     - 1.647 V
+
+So a rail that drifts down slower than about 1 mV/us, or falls at 100 mV/us
+or faster at ss_cold, re-arms below 1.0 V, and at ff_hot a 20 ns droop to
+1.6 V re-arms the POR. These misses stay on the pending list. At ff_hot the
+sense pfet leaks about 8 nA, which keeps the detector biased and sets its
+level there; the POR's power-down current rises from 1.4 nA to about 9 nA.
+
+The failsafe bench drove en straight from por_ok. At ff_hot rail_ok then
+pulsed high for 0.11 us at a 1.33 V rail when en rose within about 20 ns of
+the por_ok edge: the ladder's enable kick took vdiv to 0.77 V and vrefd up
+with it. In the macro en follows por_ok through the sequencer's reset
+synchroniser, and the mask stays raised through SETTLE, so the pulse cannot
+reach bod. The bench now delays en by 0.2 us (1 MOhm into 200 fF), as the
+synchroniser does. The pulse itself is a property of the ladder's enable,
+and it is listed as pending.
+
+The sag decks first counted por_n's own fall delay as an error; their low
+window now starts 1 us after the falling rail crosses 1.60 V.

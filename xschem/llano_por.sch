@@ -60,7 +60,7 @@ device="estimated wire load"}
 C {devices/lab_pin.sym} 80 -230 0 1 {name=l12 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 80 -170 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {2 fF estimated wire load} 60 -155 0 0 0.2 0.2 {}
-T {Discharge and dip detector} 560 -960 0 0 0.4 0.4 {}
+T {Discharge and low-rail re-arm} 560 -960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -860 0 0 {name=Mdischarge
 W=1
 L=0.5
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 640 -860 0 1 {name=l17 sig_type=std_logic lab=vdd}
 T {Empties C1 into a collapsing rail. The well is on vdd because a well
 on ramp would forward-bias the drain junction and charge C1 around R1.} 600 -815 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -680 0 0 {name=Mhold
-W=0.42
-L=1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -99,13 +99,14 @@ C {devices/lab_pin.sym} 640 -710 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -680 0 0 {name=l19 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -650 0 1 {name=l20 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -680 0 1 {name=l21 sig_type=std_logic lab=hold}
-T {Charges hold to 1.46 V at tt. The well is on hold,
-so hold keeps its charge when the rail drops.} 600 -635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -500 0 0 {name=Chold model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {Wide, so hold sits 0.37 V (tt) under the rail. Normal Vt, because
+an lvt diode leaks hold back into a falling rail.
+The well is on hold, so hold keeps its charge when the rail drops.} 600 -635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -500 0 0 {name=Chold model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -530 0 1 {name=l22 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {54 fF keeps dump above 0.89 V at tt and ss_cold
-through an 8 us dip to 0.4 V} 620 -455 0 0 0.2 0.2 {}
+T {0.3 pF. It follows a falling rail down, and 0.4 to 0.6 nA
+of its discharge at 10 mV/us (tt) is the sense current} 620 -455 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 -340 0 0 {name=Cw3
 m=1
 value=2f
@@ -115,8 +116,8 @@ C {devices/lab_pin.sym} 640 -370 0 1 {name=l24 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -310 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {2 fF estimated wire load} 620 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -860 0 0 {name=Msense
-W=1
-L=0.5
+W=8
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,13 +131,14 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1140 -890 0 1 {name=l26 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1100 -860 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1140 -830 0 1 {name=l28 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1140 -830 0 1 {name=l28 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1140 -860 0 1 {name=l29 sig_type=std_logic lab=hold}
-T {Low Vt, so it turns on once the rail falls 0.4 V below hold.
-A dip to 0.4 V gives it 0.9 V of Vsg at ss_cold.} 1100 -815 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -680 0 0 {name=Mclear
+T {Low Vt, wide and short, so it passes 1 nA with the rail 0.15 V
+under hold at ss_cold. At ff_hot its leakage, about 8 nA,
+keeps the re-arm level biased all the time.} 1100 -815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -680 0 0 {name=Mdiode
 W=0.42
-L=8
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -148,12 +150,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 -710 0 1 {name=l30 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 1100 -680 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 -710 0 1 {name=l30 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1100 -680 0 0 {name=l31 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1140 -650 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -680 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {Long and weak. It clears dump at a good rail
-and barely conducts at 0.4 V.} 1100 -635 0 0 0.2 0.2 {}
+T {Input of the sense mirror} 1100 -635 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1140 -500 0 0 {name=Cw4
 m=1
 value=2f
@@ -391,3 +392,99 @@ C {devices/lab_pin.sym} 2760 -530 0 1 {name=l82 sig_type=std_logic lab=por_ok}
 C {devices/lab_pin.sym} 2760 -470 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {35 fF to vss. Below 0.4 V the reset pins couple por_ok up,
 and this holds it under 11% of the rail with eight flop loads.} 2740 -455 0 0 0.2 0.2 {}
+T {Re-arm level} 3180 -960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 -860 0 0 {name=Msink
+W=1.68
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 -890 0 1 {name=l85 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 3220 -860 0 0 {name=l86 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 3260 -830 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3260 -860 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {Copies four times the sense current into level} 3220 -815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -680 0 0 {name=Mlevel
+W=0.42
+L=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 -710 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3220 -680 0 0 {name=l90 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 3260 -650 0 1 {name=l91 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 3260 -680 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {Long diode, so level sits 0.5 to 0.8 V under the rail at a few nA.
+That drop and the threshold of Mpdn set the re-arm level.} 3220 -635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 -500 0 0 {name=Mpup
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 -530 0 1 {name=l93 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3220 -500 0 0 {name=l94 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 3260 -470 0 1 {name=l95 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 3260 -500 0 1 {name=l96 sig_type=std_logic lab=hold}
+T {Charges dump from hold, so dump stays above the rail
+in a dip to 0.4 V} 3220 -455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 -320 0 0 {name=Mpdn
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 -350 0 1 {name=l97 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 3220 -320 0 0 {name=l98 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 3260 -290 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3260 -320 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {Holds dump low while level is above its threshold. Re-arm on a
+10 mV/us fall at 1.19 V (tt), 1.08 V (ss_cold), 1.05 V (ff_hot).} 3220 -275 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3260 -160 0 0 {name=Cw5
+m=1
+value=2f
+footprint=1206
+device="estimated wire load"}
+C {devices/lab_pin.sym} 3260 -190 0 1 {name=l101 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 3260 -130 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {2 fF estimated wire load} 3240 -115 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3260 20 0 0 {name=Cw6
+m=1
+value=2f
+footprint=1206
+device="estimated wire load"}
+C {devices/lab_pin.sym} 3260 -10 0 1 {name=l103 sig_type=std_logic lab=level}
+C {devices/lab_pin.sym} 3260 50 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {2 fF estimated wire load} 3240 65 0 0 0.2 0.2 {}
