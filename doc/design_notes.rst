@@ -411,3 +411,91 @@ and it is listed as pending.
 
 The sag decks first counted por_n's own fall delay as an error; their low
 window now starts 1 us after the falling rail crosses 1.60 V.
+
+CPU time of the benches
+-----------------------
+
+CI aims at 30 minutes on 8 cores, and the first cut took 47 to 53. The table
+gives the CPU time of one run of each bench alone, from ``signoff sim`` under
+``/usr/bin/time`` on a machine shared with other runs (load 6 to 10, so the
+figures may read up to 15% high). Figures marked "est." are scaled from the
+power bench's CPU time per simulated microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - tt
+     - ss_cold
+     - ff_hot
+   * - macro
+     - 3
+     - 1108 s
+     - 984 s
+     - 1237 s
+   * - sag_deep
+     - 3
+     - 1375 s
+     - 1215 s
+     - 1513 s
+   * - sag_shallow
+     - 3
+     - 881 s
+     - 773 s
+     - 1010 s
+   * - outage
+     - 3
+     - about 1010 s (est.)
+     - about 900 s (est.)
+     - about 1130 s (est.)
+   * - ramp, 78 us before, 59 us now
+     - 3
+     - 870 s (est.) to 661 s
+     - 802 s to 627 s
+     - 1009 s to 738 s
+   * - power
+     - 3
+     - about 515 s (est.)
+     - about 460 s (est.)
+     - 575 s
+   * - lateref, one run of three cases before, a run a case now
+     - 9
+     - 1420 s (est.) to 3 x 455 to 511 s
+     - 1210 s (est.) to 3 x 400 s (est.)
+     - 1520 s (est.) to 3 x 510 s (est.)
+   * - trip, 330 us at 20 ns under Gear before, 271 us at 50 ns trapezoidal now
+     - 93
+     - 23.7 s to 7.3 s
+     - 16.4 s to 7.2 s
+     - 18.1 s to 7.9 s
+   * - step, failsafe, por, startup, ipd, op, offset (a sample)
+     - 3 each, offset 30
+     - 11, 7, 2.3, 4.2, 28, 15 and 3.6 s
+     -
+     -
+
+The whole run is about 320 CPU-minutes, so even perfect packing on 8 cores
+needs 40 minutes, and the critical path is the sag and outage runs at ff_hot,
+which sign-off starts last. The whole macro on transistors costs 9 to 12 s of
+CPU for each simulated microsecond under Gear, whatever its stimulus. Three
+attempts to cut that failed, and the CI time stays on the pending list:
+
+1. Device bypass with KLU (``.options klu bypass=1``) cut the macro's CPU by
+   34 to 39%, but at ss_cold the macro was no longer released by 26 us and
+   the ff_hot trips moved by 0.9 mV. KLU alone saved 8% on a 20 us probe.
+2. A looser tolerance (reltol = 3e-3) stopped the sequencer: por_n was never
+   released. Trapezoidal integration saved only 7% on the whole macro, not
+   the 1.8 times first assumed; the trip deck, which holds no flops, now uses
+   it with a 50 ns step (a 100 ns step moved fall_v by 0.5 mV).
+3. A compacted macro scenario of 81 to 88 us cost as much as the 110 us
+   original (1087, 1097 and 1199 s) and failed its release check at
+   ss_cold. The sag decks were started as soon as the macro is in RUN, and
+   their slow return is fixed by the rows they hold.
+
+A deck's own ``.options`` line overrides the configuration's, because
+sign-off writes its own line first. The trip and ramp sweeps were shortened
+only outside the band where a trip can lie (trip 1.69 to 1.57 V at 1 mV/us,
+ramp 1.625 to 1.675 V at 2 mV/us), and their figures were unchanged within
+0.06 mV on the first-cut netlists. The late-reference row runs its three
+cases as three runs (``at`` on vhold), so they share out over the cores.
