@@ -469,9 +469,9 @@ power bench's CPU time per simulated microsecond.
      - 23.7 s to 7.3 s
      - 16.4 s to 7.2 s
      - 18.1 s to 7.9 s
-   * - step, failsafe, por, startup, ipd, op, offset (a sample)
+   * - step, failsafe, por, startup, ipd, offset (a sample)
      - 3 each, offset 30
-     - 11, 7, 2.3, 4.2, 28, 15 and 3.6 s
+     - 11, 7, 2.3, 4.2, 28 and 3.6 s
      -
      -
 
