@@ -499,3 +499,74 @@ only outside the band where a trip can lie (trip 1.69 to 1.57 V at 1 mV/us,
 ramp 1.625 to 1.675 V at 2 mV/us), and their figures were unchanged within
 0.06 mV on the first-cut netlists. The late-reference row runs its three
 cases as three runs (``at`` on vhold), so they share out over the cores.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the five
+crossings of the corner ranges (extracted core, the other blocks from their
+schematics, nominal sample; 58 minutes with two jobs, outside CI). Every row
+that those benches hold was met, and no block stopped working, so no case
+was added as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trip, falling
+     - Hysteresis
+     - bod delay
+     - Start-up
+     - POR release, re-arm
+     - Wake
+     - Current, power-down
+     - Offset, rail
+   * - ss, 85 C, 1.71 V, passives high
+     - 1.6195 V
+     - 29.9 mV
+     - 0.68 us
+     - 0.27 us
+     - 1.249 V, 1.089 V
+     - 2.45 us
+     - 6.65 uA, 23.6 nA
+     - 0.94 mV
+   * - ff, 0 C, 1.98 V, passives low
+     - 1.6198 V
+     - 29.5 mV
+     - 0.49 us
+     - 0.21 us
+     - 1.465 V, 1.230 V
+     - 1.25 us
+     - 9.08 uA, 13.6 nA
+     - 1.68 mV
+   * - ff, 85 C, 1.71 V, passives low
+     - 1.6200 V
+     - 29.2 mV
+     - 0.52 us
+     - 0.23 us
+     - 1.170 V, 1.049 V
+     - 2.44 us
+     - 8.80 uA, 21.2 nA
+     - 1.60 mV
+   * - ss, 0 C, 1.71 V, passives low
+     - 1.6199 V
+     - 29.0 mV
+     - 0.49 us
+     - 0.23 us
+     - 1.496 V, 1.076 V
+     - 2.44 us
+     - 8.27 uA, 11.4 nA
+     - 1.16 mV
+   * - ff, 85 C, 1.98 V, passives high
+     - 1.6199 V
+     - 30.0 mV
+     - 0.69 us
+     - 0.24 us
+     - 1.204 V, 1.074 V
+     - 2.45 us
+     - 7.25 uA, 33.3 nA
+     - 1.88 mV
+
+The power-down currents are the power bench's window, with the POR's
+charging tail. The sequencer's power-down current with the clock running
+was 2.9 to 4.3 uA.
