@@ -519,7 +519,7 @@ was added as a row.
      - Start-up
      - POR release, re-arm
      - Wake
-     - Current, power-down
+     - Current, enabled and power-down
      - Offset, rail
    * - ss, 85 C, 1.71 V, passives high
      - 1.6195 V
