@@ -570,3 +570,19 @@ was added as a row.
 The power-down currents are the power bench's window, with the POR's
 charging tail. The sequencer's power-down current with the clock running
 was 2.9 to 4.3 uA.
+
+Outage at ss_cold after the lockout
+-----------------------------------
+
+The first clean-clone run with the low-rail lockout failed the outage row at
+ss_cold: after the 1 us outage to 0 V, por_n rose at a 0.86 V rail on the
+10 us return. Saving the inner nets showed por_ok falling only to 0.64 of
+the rail during the outage, so the sequencer stayed in RUN (mask low, en
+high). The same deck with the first cut's POR, everything else equal, passed
+with por_ok emptied to 0 V (outage bench with extra probes, ss_cold,
+extracted core). The first cut's dip detector emptied the capacitor on such
+a fast fall, and the re-arm detector that replaced its clearing device does
+not. The likely cause, not yet checked by a probe of the detector, is that
+it senses the discharge current of the falling hold node, and a 100 ns fall
+to 0 V leaves it no supply to act on. The fix to try first is the first
+cut's clearing device beside the re-arm detector. It is not mended yet, and the row is on the pending list.

@@ -52,6 +52,28 @@ a missing reference clears ref_ok. Because the rail and the reference are
 divided by one unit resistor, process and temperature cancel in the ratio and
 the trip point needs no trim.
 
+Below about 0.9 V the comparator cannot be trusted, so the POR locks the
+macro out at a low rail. A sag below the POR's re-arm level (1.05 to 1.19 V
+on a 10 mV/us fall, depending on the corner) empties the POR capacitor, which
+resets the sequencer to OFF: en falls, the comparator is forced to
+brown-out, and the mask rises. The wake then runs again only after the rail
+is back above the POR's release level (1.18 to 1.51 V on a 1 ms ramp).
+
+## Layout
+
+The bias and comparator core, llano_core, is drawn by the Magic script
+`layout/llano_core.tcl` with the kit's device generators (`make layout`). The
+input pair is eight units in two rows, A B B A over B A A B, with a dummy at
+each row end and one n-well on the common source; the mirror is
+interdigitated with dummies; the bias's four K units sit around its unit
+device; the bias resistors have dummies at both ends; the pair and the
+mirror have guard rings. The core measures 113 by 141 um. Every bench that holds
+the core simulates its extracted netlist (capacitance only); the ladder, the
+POR and the deglitch are simulated from their schematics, and the sequencer
+from its routed kit cells.
+
+![llano_core layout](doc/llano_core_layout.png)
+
 ## Ports
 
 | Port | Direction | Description |
@@ -67,79 +89,110 @@ the trip point needs no trim.
 
 ## Results
 
-Every figure below is from the schematic netlists (leaves netlisted by xschem,
-sequencer as the placed and routed kit cells) in ngspice, made by `signoff run
-signoff/llano_watch.toml`; no figure is extracted or from a model yet. The
-limits are the specification's.
+The sign-off figures below come from one clean-clone run of `.ci/run` on
+commit d3e03c3 (2026-12-26, 8 cores, `signoff run` on both configurations).
+Every bench that holds the core simulates its extracted netlist; the ladder,
+POR and deglitch come from their schematics and the sequencer from its
+routed kit cells. The mismatch figures come from 30 fixed-seed samples at
+each corner. The limits are the specification's, and rows marked "own" are
+the project's.
 
-All figures are from one run, made from commit 19e040a on a clean clone by
-`.ci/run` on 2026-12-25. The mismatch figures come from 30 fixed-seed
-samples at each corner. The "From" column gives the netlist
-behind each figure.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, function: failed checks of the whole-macro scenario | 0 | 0 | 0 | 0 |
+| trip_fall: falling trip, nominal | 1.590 to 1.650 V | 1.6196 V | 1.6197 V | 1.6200 V |
+| trip_fall: mean and sigma of 30 samples | mean +-3 sigma within 1.590 to 1.650 V | 1.6190 V, 2.8 mV | 1.6193 V, 2.8 mV | 1.6194 V, 2.8 mV |
+| hysteresis, nominal | 20 to 40 mV | 29.8 mV | 30.0 mV | 29.2 mV |
+| bod_delay: 1.70 to 1.55 V step | at most 1 us | 0.57 us | 0.66 us | 0.52 us |
+| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 149 mV | 59 mV | 330 mV |
+| wake: pd falling to a valid bod | at most 5 us | 2.35 us | 2.44 us | 2.45 us |
+| supply_current: analog, enabled | at most 20 uA (tt) | 7.40 uA | 6.13 uA | 9.68 uA |
+| pd_current: analog, power-down, 16 to 24 us after the ramp | at most 200 nA (ff_hot) | 16.8 nA | 18.8 nA | 22.7 nA |
+| pd_sequencer: sequencer in power-down, clock running | reported | 2.91 uA | 2.92 uA | 4.25 uA |
+| offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | |
+| bias_startup: settling after a ramp and after enable | at most 2 us | 0.23 us | 0.26 us | 0.22 us |
+| seq_bench: failed checks of the sequencer testbench | 0 | 0 of 63 | | |
+| pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.37 nA | 1.40 nA | 9.47 nA |
+| por_reset (own): failed checks; release on a 1 ms ramp; re-arm on a 10 mV/us fall | 0; release above 1.1 V; re-arm from 1.0 V to 0.1 V under release | 0; 1.401 V; 1.186 V | 0; 1.514 V; 1.079 V | 0; 1.182 V; 1.048 V |
+| failsafe (own): rail_ok with the bias forced off and on a slow ramp from 0.8 V | 0 | 0 | 0 | 0 |
+| sag_deep, sag_shallow (own): failed checks of a sag to 0.8 V and to 1.2 V and a slow return | 0 | 0, 0 | 0, 0 | 0, 0 |
+| late_reference (own): failed checks at vdd, 1.50 V and 1.635 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| outage (own): failed checks after 1 us and 8 us outages to 0 V | 0 | 0 | 1 (missed) | 0 |
+| op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 345 mV | 455 mV | 181 mV |
 
-| Row | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| function_tt, function: failed checks of the whole-macro scenario | 0 | 0 | 0 | 0 | schematic |
-| trip_fall: falling trip, nominal | 1.590 to 1.650 V | 1.6226 V | 1.6228 V | 1.6321 V | schematic |
-| trip_fall: mean and sigma of 30 samples | mean +-3 sigma within 1.590 to 1.650 V | 1.6239 V, 3.2 mV | 1.6239 V, 3.3 mV | 1.6333 V, 3.2 mV | schematic |
-| hysteresis, nominal | 20 to 40 mV | 29.2 mV | 28.7 mV | 28.9 mV | schematic |
-| bod_delay: 1.70 to 1.55 V step | at most 1 us | 0.43 us | 0.50 us | 0.37 us | schematic |
-| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 147 mV | 57 mV | 318 mV | schematic |
-| wake: pd falling to a valid bod | at most 5 us | 2.35 us | 2.44 us | 2.45 us | schematic |
-| supply_current: analog, enabled | at most 20 uA (tt) | 7.40 uA | 6.13 uA | 9.68 uA | schematic |
-| pd_current: analog, power-down | at most 200 nA (ff_hot) | 16.4 nA | 18.4 nA | 15.1 nA | schematic |
-| pd_sequencer: sequencer in power-down, clock running | reported | 2.91 uA | 2.92 uA | 4.25 uA | kit cells |
-| offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 3.07 mV (missed) | | | schematic |
-| bias_startup: settling after a ramp and after enable | at most 2 us | 0.20 us | 0.23 us | 0.19 us | schematic |
-| seq_bench: failed checks of the sequencer testbench | 0 | 0 of 63 | | | RTL |
-| flow: violations; worst slack at slow and fast corners | 0; at least 0 ns | 0; 0.622 ns, 0.161 ns | | | routed |
-| por_reset: failed checks; release rail on a 1 ms ramp, reset after a dip to 0.4 V (own row) | 0; above 1.1 V | 0; 1.40 V | 0; 1.51 V | 0; 1.17 V | schematic |
-| op_saturation: worst vds - vdsat of the devices that must saturate (own row) | at least 0 mV | 236 mV | 360 mV | 50 mV | schematic |
-| failsafe: rail_ok with bias forced off and on a slow ramp from 0.8 V (own row) | 0 errors | 1 (missed) | 1 (missed) | 0 | schematic |
-| late_reference, outage: failed checks (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| trip_fall and bod_delay on the extracted core; model_trip; por_ramp_model | | not run: no layout and no model yet | | | |
+The same run signed off the drawn core alone (`signoff/llano_core.toml`):
+zero DRC errors in Magic's and the kit's KLayout rules, an LVS match of 70
+devices, and bias_startup at 0.24, 0.26 and 0.22 us on the extracted core.
 
-The full list of what is not met or not built yet is `signoff/pending`, which
-CI prints.
+Rows that hold the core, schematic against extracted. The extracted column
+is the run above. The schematic column comes from `signoff sim` runs on the
+schematic core during the design: the trip and hysteresis from the trip
+bench's nominal sample before the layout (commit 24d4c3d, the earlier
+330 us sweep, which gave the same trips within 0.06 mV), the bod delay from
+the step bench with the schematic core in place of the extraction, the
+offset from the offset bench's 30 samples (commit 24d4c3d), and the margins
+from the op bench of the run above, which simulates both.
+
+| Row | Limit | tt, schematic / extracted | ss_cold, schematic / extracted | ff_hot, schematic / extracted |
+|---|---|---|---|---|
+| trip_fall, nominal | 1.590 to 1.650 V | 1.6205 / 1.6196 V | 1.6207 / 1.6197 V | 1.6202 / 1.6200 V |
+| hysteresis, nominal | 20 to 40 mV | 28.4 / 29.8 mV | 28.4 / 30.0 mV | 28.5 / 29.2 mV |
+| bod_delay | at most 1 us | 0.50 / 0.57 us | 0.57 / 0.66 us | 0.47 / 0.52 us |
+| offset, sigma (stretch) | at most 3 mV | 2.86 / 2.46 mV | | |
+| op_saturation, worst margin | at least 0 mV | 344.6 / 344.7 mV | 454.4 / 454.6 mV | 181.3 / 180.5 mV |
+
+The trip's mismatch spread was not run on the schematic core since its
+mirror changed. model_trip and por_ramp_model have no figure: the
+real-number model is not written yet. The whole list of what is not met or
+not built yet is `signoff/pending`, which CI prints.
+
+That run ended in SIGNOFF FAIL for llano_watch, because the outage row
+failed at ss_cold (por_n rose while the rail climbed back through 0.8 to
+1.6 V after the 1 us outage) and was not on the pending list then; it is on
+it now. Its other failures were the two model rows, which were listed. Both
+planted faults of the macro and the layout fault of the core were caught.
+It took 88 minutes of wall time on 8 cores, while two other simulations
+(the crossings, two at a time, and an outage diagnosis) shared the
+machine.
 
 ## Using it
 
-You need the tools of the chip machine (ngspice, xschem, Yosys, Icarus
-Verilog, the sky130A kit under `PDK_ROOT`) and the sign-off command
-`signoff`, which judges every figure against the specification. Only a run
-that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that
-failed is on the pending list.
+You need the tools of the chip machine (ngspice, xschem, Magic, Netgen,
+KLayout, Yosys, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and
+OpenROAD-flow-scripts in `FLOW_HOME` for the sequencer's place and route)
+and the sign-off command `signoff`, which judges every figure against the
+specification. Only a run that ends in `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that all that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the netlists and runs the whole macro at typical, printing its trip points, bod delay, wake-up time and currents |
-| `make test` | Builds everything from source, runs the unit tests and the sequencer testbench, then `signoff run signoff/llano_watch.toml` |
-| `make op` | Operating points of the core at the three corners and at a 1.55 V rail at ss_cold |
+| `make sim` | Builds everything and runs the whole macro at typical, printing its trip points, bod delay, wake-up time and currents |
+| `make test` | Builds everything from source, runs the unit tests and the sequencer testbench, then `signoff run` on `signoff/llano_core.toml` (the drawn core) and on `signoff/llano_watch.toml` (the macro) |
+| `make layout` | Draws the core in Magic (`build/layout/llano_core.mag`); `make layout-png` plots it |
+| `make op` | Operating points of the core's saturated devices at the three corners and at a 1.55 V rail at ss_cold, schematic and extracted side by side |
+| `make ipd` | Power-down current of each block and each supply pin at the three corners |
+| `make crossings` | Each block's shortest bench once at the crossings of the corner ranges, outside CI |
 
-On a fresh machine, `make sim` and `make test` do all the set-up that they
-need; `.ci/run` installs the packages first and then calls `make test`.
-The tools need OpenROAD-flow-scripts in `FLOW_HOME` too, for the sequencer's
-place and route.
+On a fresh machine, `.ci/run` installs the packages and then calls
+`make test`; `make sim` needs nothing more than `make test` does.
 
-Expect `make test` to take about an hour on 8 cores (53 minutes in the run
-that the results name, 51 of them in `signoff run`). Five benches simulate the
-sequencer's routed cells as transistors with a 10 MHz clock; in that run they
-took 10 to 33 minutes each, the longest being the whole-macro scenario at
-ff_hot. That is well over the 30 minutes that the specification aims CI at.
-`make sim` runs its five benches one after another at tt; in that run the same
-benches took 27 (macro), 17 (ramp) and 11 (power) minutes, and under a minute
-each for trip and step, so expect about an hour.
+A whole `make test` took 88 minutes on 8 cores in the run of the results,
+with other simulations sharing the machine, against the 30 minutes that the
+specification aims CI at. The benches that simulate
+the sequencer's routed cells on transistors with a 10 MHz clock take 10 to
+25 minutes of CPU each. The design notes give each bench's CPU time.
 
 ## Layout of the sources
 
 | Folder | Content |
 |---|---|
 | `xschem/` | Leaf schematics and symbols: llano_bias, llano_ladder, llano_cmp, llano_por, llano_dgl |
+| `layout/` | The Magic script that draws llano_core |
 | `spice/` | Levels above, in SPICE: llano_core, llano_afe, llano_watch |
 | `rtl/` | The sequencer in SystemVerilog |
 | `flow/`, `mk/` | The sequencer's place-and-route configuration and script, and the make rules that turn its routed netlist into kit cells |
 | `benches/` | ngspice decks of every row, and the bench fixtures |
-| `tools/` | The operating-point tool, the sequencer's netlist writer, and the summary scripts |
+| `tools/` | The operating-point tool, the sequencer's netlist writer, the layout plot and the summary script |
 | `tests/` | The sequencer testbench, the operating-point tool's test cases, and the planted faults (`tests/faults/`) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review and the design notes |
+| `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| `doc/` | The design review, the design notes and the layout plot |
