@@ -249,8 +249,9 @@ power.ipd_na read 16.4 nA at tt and 15.1 nA at ff_hot, which leakage at
 85 C cannot do. The ipd bench, which gives each block its own sense of the
 rail, showed that the POR draws almost all of it: its capacitor is still
 charging through the diode-connected pfet 16 to 24 us after the ramp, and
-that current decays to about 1.2 nA after 150 us. The settled currents, 150
-to 200 us after the ramp (ipd bench, schematic, front end only):
+that current decays to about 1.3 nA after 150 us. The settled currents, 150
+to 200 us after the ramp, from the ipd bench of the clean-clone run that the
+README's results name (extracted core, the POR with its low-rail lockout):
 
 .. list-table::
    :header-rows: 1
@@ -267,30 +268,30 @@ to 200 us after the ramp (ipd bench, schematic, front end only):
    * - tt
      - 0.04 nA
      - 0.02 nA
-     - 1.22 nA
+     - 1.29 nA
      - 0.03 nA
-     - 1.31 nA
+     - 1.37 nA
      - 0.00 nA
      - 0.83 nA
-     - 16.4 nA
+     - 16.8 nA
    * - ss_cold
      - 0.03 nA
      - 0.02 nA
-     - 1.27 nA
+     - 1.32 nA
      - 0.03 nA
-     - 1.35 nA
+     - 1.40 nA
      - 0.00 nA
      - 158 nA
-     - 18.4 nA
+     - 18.8 nA
    * - ff_hot
      - 0.14 nA
      - 0.06 nA
-     - 1.42 nA
+     - 9.02 nA
      - 0.24 nA
-     - 1.87 nA
+     - 9.47 nA
      - 0.33 nA
      - 8.75 nA
-     - 15.0 nA
+     - 22.6 nA
 
 The power bench keeps its window, so power.ipd_na includes the tail and
 reads high. The settled vdd current is held by the project's row
