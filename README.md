@@ -58,6 +58,8 @@ on a 10 mV/us fall, depending on the corner) empties the POR capacitor, which
 resets the sequencer to OFF: en falls, the comparator is forced to
 brown-out, and the mask rises. The wake then runs again only after the rail
 is back above the POR's release level (1.18 to 1.51 V on a 1 ms ramp).
+Note that the re-arm level depends on the fall rate, and that a 1 us outage
+to 0 V at ss_cold does not re-arm the POR; both are on the pending list.
 
 ## Layout
 
