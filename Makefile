@@ -22,14 +22,19 @@ include mk/seq.mk
 include mk/flow.mk
 include mk/crossings.mk
 
-# Netlist the leaf schematics
+# Netlist a leaf schematic into folder $(1) with the extra xschem settings $(2)
 # xschem exits without a netlist when HOME has no .xschem folder.
+define netlist
+	@mkdir -p $(1) $(HOME)/.xschem
+	@test -f $(XSCHEMRC) || { echo "xschem: kit rc file not found: $(XSCHEMRC)" >&2; exit 1; }
+	$(XSCHEM) -n -s -q -x -l $(1)/$*.log --rcfile $(XSCHEMRC) --tcl '$(2)set top_is_subckt 1; set undo_type memory' -o $(1) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem: no subcircuit in $@" >&2; exit 1; }
+endef
+
+# Netlist the leaves for simulation, with their estimated wire loads
 build/xschem/%.spice: xschem/%.sch
 	@echo "xschem: netlisting $<"
-	@mkdir -p build/xschem $(HOME)/.xschem
-	@test -f $(XSCHEMRC) || { echo "xschem: kit rc file not found: $(XSCHEMRC)" >&2; exit 1; }
-	$(XSCHEM) -n -s -q -x -l build/xschem/$*.log --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
-	@grep -q '^\.subckt $*' $@ || { echo "xschem: no subcircuit in $@" >&2; exit 1; }
+	$(call netlist,build/xschem,)
 
 netlists: $(NETLISTS)
 
@@ -37,10 +42,7 @@ netlists: $(NETLISTS)
 # Wire loads carry lvs_ignore=open, so this netlist leaves them out.
 build/lvs/%.spice: xschem/%.sch
 	@echo "xschem: LVS netlist of $<"
-	@mkdir -p build/lvs $(HOME)/.xschem
-	@test -f $(XSCHEMRC) || { echo "xschem: kit rc file not found: $(XSCHEMRC)" >&2; exit 1; }
-	$(XSCHEM) -n -s -q -x -l build/lvs/$*.log --rcfile $(XSCHEMRC) --tcl 'set lvs_ignore 1; set top_is_subckt 1; set undo_type memory' -o build/lvs $<
-	@grep -q '^\.subckt $*' $@ || { echo "xschem: no subcircuit in $@" >&2; exit 1; }
+	$(call netlist,build/lvs,set lvs_ignore 1; )
 	@! grep -q '^CW' $@ || { echo "xschem: wire load left in $@" >&2; exit 1; }
 
 # Join the core's level and its leaves as the schematic that LVS compares

@@ -305,6 +305,14 @@ Dsub (a plain ngspice run of the deck stops in BSIM4's parameter check on
 it). The current is the model's, not a circuit fault, and no limit covers it.
 The sequencer's figures at ss_cold include it.
 
+Sequencer lost behind the core's layout key
+-------------------------------------------
+
+Once the configuration gave [library] a layout path for the drawn core,
+every whole-macro deck stopped with "no file build/layout/llano_seq.mag":
+the library default applied to the sequencer's [[cell]] too. That entry now
+sets ``layout = ""``, as the ladder, POR and deglitch entries do.
+
 Drawn core
 ----------
 
