@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC ?= magic
 KLAYOUT ?= klayout
 
-.PHONY: ipd all netlists lvs-netlists layout layout-png sim test unit op clean
+.PHONY: ipd por-rates all netlists lvs-netlists layout layout-png sim test unit op clean
 
 all: netlists lvs-netlists layout build/seq/llano_seq.spice
 
@@ -100,6 +100,13 @@ ipd: all
 	@for corner in tt ss_cold ff_hot; do \
 	  echo "ipd: $$corner"; \
 	  $(SIGNOFF) sim $(CONFIG) ipd --corner $$corner --out build/ipd/$$corner || exit 1; \
+	done
+
+# POR re-arm rail against the fall rate, and short droops, at the three corners
+por-rates: all
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "por-rates: $$corner"; \
+	  $(SIGNOFF) sim benches/por_rates.toml por_rates --corner $$corner --out build/por_rates/$$corner || exit 1; \
 	done
 
 clean:

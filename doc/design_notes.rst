@@ -585,13 +585,89 @@ Outage at ss_cold after the lockout
 
 The first clean-clone run with the low-rail lockout failed the outage row at
 ss_cold: after the 1 us outage to 0 V, por_n rose at a 0.86 V rail on the
-10 us return. Saving the inner nets showed por_ok falling only to 0.64 of
-the rail during the outage, so the sequencer stayed in RUN (mask low, en
-high). The same deck with the first cut's POR, everything else equal, passed
-with por_ok emptied to 0 V (outage bench with extra probes, ss_cold,
-extracted core). The first cut's dip detector emptied the capacitor on such
-a fast fall, and the re-arm detector that replaced its clearing device does
-not. The likely cause, not yet checked by a probe of the detector, is that
-it senses the discharge current of the falling hold node, and a 100 ns fall
-to 0 V leaves it no supply to act on. The fix to try first is the first
-cut's clearing device beside the re-arm detector. It is not mended yet, and the row is on the pending list.
+10 us return. The outage comes 20 us after the rail first reached vdd, so
+hold is still at 1.22 V and the ramp at 0.79 V. A probe of the POR alone
+(same rail, ss_cold) showed the cause. When the rail collapsed, Msense
+shared hold with the sense node and Mdiode drained it, so hold fell to
+0.65 V within 0.4 us. dump, charged from hold through the weak Mpup, peaked
+at 0.54 V. Mdump then barely conducts at 0 C, so the ramp kept 0.55 V
+through the outage and the Schmitt trigger released on the way back up. The
+first cut's POR passed the same deck because its clearing device drove dump
+straight from hold.
+
+The fix is Mfast, a low-Vt pfet from hold to dump with its gate on the rail,
+as in the first cut. It is off while the rail is within 0.3 V of hold and
+takes dump to hold at once when the rail collapses. por_ok now falls to 0 on
+that outage at every corner (POR alone, 1 us outage 20 us after a 10 us
+ramp), and the por bench's release, re-arm and dip figures moved by under
+5 mV.
+
+Fall rate and short droops
+--------------------------
+
+The re-arm level comes from the discharge current of hold, so it depends on
+the fall rate, and a fast droop can re-arm the POR. ``make por-rates`` runs
+the POR alone at each corner (benches/por_rates.sp): falls from vdd to
+0.5 V at four rates, and three droops with 20 ns edges. A droop re-arms the
+POR when por_ok falls to 0. The table gives one run of the target with
+Mfast in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Re-arm, 1 mV/us
+     - 0.994 V
+     - 1.167 V
+     - 1.004 V
+   * - Re-arm, 10 mV/us
+     - 1.184 V
+     - 1.075 V
+     - 1.047 V
+   * - Re-arm, 100 mV/us
+     - 1.319 V
+     - 0.967 V
+     - 1.275 V
+   * - Re-arm, 1000 mV/us
+     - 1.188 V
+     - 0.836 V
+     - 1.677 V
+   * - Droop to 1.6 V, 20 ns
+     - held
+     - held
+     - re-armed
+   * - Droop to 1.5 V, 100 ns
+     - held
+     - held
+     - re-armed
+   * - Droop to 1.3 V, 1 us
+     - re-armed
+     - held
+     - re-armed
+
+At ff_hot hold sits 0.32 V under the rail. A droop of 0.38 V in 20 ns turns
+Msense on hard, and the mirrored pulse takes level from 1.17 V to 0.24 V,
+so dump rises and the ramp is emptied. Three attempts on the fall rate and
+the droops failed (same runs, POR alone):
+
+1. A skewed level inverter (Mpup 0.42/4, Mpdn 1/0.5), to lower its
+   threshold. The droops still re-armed it at ff_hot, and the 10 mV/us
+   re-arm fell to 0.94 V there.
+2. A ratioed detector in place of the sense mirror: the low-Vt pfet from
+   hold against an nfet with its gate on the rail, over one or two nfet
+   diodes. With one diode every droop but the 1 us one at ff_hot was held,
+   but the 10 mV/us re-arm was 0.90 to 0.97 V at tt and ss_cold and 0.67 V
+   at ff_hot. With two diodes the pull-down lost to the pfet's leakage at
+   ff_hot, and the release moved to 1.48 V.
+3. A MIM capacitor on level (0.4 or 0.8 pF) with the mirror at six times,
+   to filter the droop pulse. The 20 ns droop was then held at ff_hot, but
+   the capacitor's own discharge opposes the sense current on a slow fall,
+   and the 10 mV/us re-arm fell to 0.88 V (0.2 pF) and 0.69 V (0.4 pF) at
+   ss_cold.
+
+An absolute level that holds at every rate needs a detector with a bias
+current of its own, which the POR's budget of leakage only does not allow.
+The rate and droop misses stay on the pending list.

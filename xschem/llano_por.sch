@@ -488,3 +488,24 @@ device="estimated wire load"}
 C {devices/lab_pin.sym} 3260 -10 0 1 {name=l103 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 3260 50 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {2 fF estimated wire load} 3240 65 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 200 0 0 {name=Mfast
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 170 0 1 {name=l105 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 3220 200 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3260 230 0 1 {name=l107 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 3260 200 0 1 {name=l108 sig_type=std_logic lab=hold}
+T {Charges dump from hold at once when the rail collapses. The sense
+path drains hold within 0.3 us of an outage to 0 V, which leaves
+dump at 0.54 V at ss_cold without this device.} 3220 245 0 0 0.2 0.2 {}
