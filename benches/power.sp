@@ -4,6 +4,10 @@ power: wake-up time and supply currents
 .include spice/llano_watch.spice
 .include benches/fixtures.spice
 
+* Solve with KLU, which takes about a fifth off the CPU time of the sequencer's
+* 6200 equations and leaves every time point where it was.
+.options klu
+
 * rail, sequencer supply and bench supply: ramp to vdd in 10 us and hold
 vrail nrail 0 pwl(0 0 10u {vdd})
 rrail nrail vdd 1

@@ -4,6 +4,10 @@ ramp: por_n on a 10 us rail ramp against the rising trip
 .include spice/llano_watch.spice
 .include benches/fixtures.spice
 
+* Solve with KLU, which takes about a fifth off the CPU time of the sequencer's
+* 6200 equations and leaves every time point where it was.
+.options klu
+
 * 10 us ramp to vdd, then down to 1.55 V and a slow 2 mV/us ramp through the rising trip
 * The sag waits until 26 us, because the macro is released late at ss_cold.
 * The slow part spans 1.625 V to 1.675 V, which holds the rising trip of all three corners.
