@@ -4,8 +4,8 @@ macro: power-up, sag, recovery, power-down and wakes near the trip
 .include spice/llano_watch.spice
 .include benches/fixtures.spice
 
-* Solve with KLU, which takes about a fifth off the CPU time of the sequencer's
-* 6200 equations and leaves every time point where it was.
+* Solve with KLU, which leaves every time point where it was and cuts the CPU
+* time of the 6200 equations by a quarter to a third.
 .options klu
 
 * rail, sequencer supply and bench supply share one waveform

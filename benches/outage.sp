@@ -5,7 +5,7 @@ outage: re-arm after 1 us and 8 us outages to 0 V
 .include benches/fixtures.spice
 
 * Solve with KLU, which leaves every time point where it was and cuts the CPU
-* time of the sequencer's 6200 equations by about a quarter.
+* time of the 6200 equations by a quarter to a third.
 .options klu
 
 * outages at 30 us (1 us) and 60 us (8 us), each back on a 10 us ramp

@@ -4,8 +4,8 @@ ramp: por_n on a 10 us rail ramp against the rising trip
 .include spice/llano_watch.spice
 .include benches/fixtures.spice
 
-* Solve with KLU, which takes about a fifth off the CPU time of the sequencer's
-* 6200 equations and leaves every time point where it was.
+* Solve with KLU, which leaves every time point where it was and cuts the CPU
+* time of the 6200 equations by a quarter to a third.
 .options klu
 
 * 10 us ramp to vdd, then down to 1.55 V and a slow 2 mV/us ramp through the rising trip

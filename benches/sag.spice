@@ -1,6 +1,6 @@
 * Sag scenario of the sag decks
 * Solve with KLU, which leaves every time point where it was and cuts the CPU
-* time of the sequencer's 6200 equations by about a quarter.
+* time of the 6200 equations by a quarter to a third.
 .options klu
 
 * Start the sag as soon as the macro is in RUN at every corner, because the
