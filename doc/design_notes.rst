@@ -347,7 +347,8 @@ pfet) down with it, part of that discharge is mirrored four times into a
 long pfet diode, and once the rail is below that diode's Vsg plus an nfet
 threshold the capacitor is emptied and por_ok falls. The sequencer is then
 reset to OFF, which drops en and raises the mask, and the wake runs again
-only above the release level. On a fall at 10 mV/us the por bench gives:
+only above the release level. On a fall at 10 mV/us the por bench gives
+(with Mfast, which the outage note below adds):
 
 .. list-table::
    :header-rows: 1
@@ -358,16 +359,16 @@ only above the release level. On a fall at 10 mV/us the por bench gives:
      - Difference
    * - tt
      - 1.401 V
-     - 1.186 V
-     - 0.21 V
+     - 1.184 V
+     - 0.22 V
    * - ss_cold
      - 1.514 V
-     - 1.079 V
+     - 1.075 V
      - 0.44 V
    * - ff_hot
      - 1.182 V
-     - 1.048 V
-     - 0.13 V
+     - 1.047 V
+     - 0.14 V
 
 Three designs failed on the way. A detector referred to the rail's old peak
 re-armed at 1.4 to 1.6 V at ff_hot, above the 1.18 V release. An lvt pfet
@@ -376,36 +377,8 @@ above the rail and never triggered; the device is now normal Vt. Latching
 variants settled at in-between levels and drew up to 26 uA at ff_hot. A
 detector that is biased at all times, even through a 0.42/15 device, drew
 about 1.1 uA at ff_hot and 1.98 V, so the level comes from the discharge
-current of the falling rail instead, and it depends on the fall rate
-(POR alone, re-arm rail for falls of 1, 10, 100 and 1000 mV/us):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 1 mV/us
-     - 10 mV/us
-     - 100 mV/us
-     - 1000 mV/us
-   * - tt
-     - 0.995 V
-     - 1.186 V
-     - 1.323 V
-     - 1.203 V
-   * - ss_cold
-     - 1.169 V
-     - 1.079 V
-     - 0.975 V
-     - 0.864 V
-   * - ff_hot
-     - 1.001 V
-     - 1.048 V
-     - 1.279 V
-     - 1.647 V
-
-So a rail that drifts down slower than about 1 mV/us, or falls at 100 mV/us
-or faster at ss_cold, re-arms below 1.0 V, and at ff_hot a 20 ns droop to
-1.6 V re-arms the POR. These misses stay on the pending list. At ff_hot the
+current of the falling rail instead, and it depends on the fall rate. The
+section on fall rate and short droops below gives the figures. At ff_hot the
 sense pfet leaks about 8 nA, which keeps the detector biased and sets its
 level there; the POR's power-down current rises from 1.4 nA to about 9 nA.
 
@@ -509,6 +482,80 @@ ramp 1.625 to 1.675 V at 2 mV/us), and their figures were unchanged within
 0.06 mV on the first-cut netlists. The late-reference row runs its three
 cases as three runs (``at`` on vhold), so they share out over the cores.
 
+Where the CPU goes
+~~~~~~~~~~~~~~~~~~
+
+A probe of the outage deck (its first 20 us at tt, with ``rusage``) has 6181
+equations, about 470 MOSFETs and 492 res_high_po units. With the bench clock
+held at 0 V (measurement only) the same deck costs 0.6 s of CPU for each
+simulated microsecond, against 11.3 s with the clock running. So over 95% of
+the CPU goes into the clock's edges, where the clock buffers, the clock tree
+and the flops' internal clock inverters switch whether or not any state
+changes. Each 100 ns period takes about 51 accepted and 13 rejected time
+points, 4.9 Newton iterations a point and about 4 ms an iteration, of which
+device load is 66% and the LU factor 19%. Every rejection is a truncation
+rejection. The slow return from a sag costs the same per microsecond as a
+rail at vdd (11.9 s/us between 0.8 and 0.9 V).
+
+KLU is kept in the seven whole-macro decks. It leaves the time points and
+iterations as they were (57599 against 57602 on the probe) and the POR, en
+and mask times unchanged, and it halves the factor time. Whole runs of the
+same deck before and after (``signoff sim``, at different machine loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sag_deep
+     - 1257 to 1087 s
+     - 1363 to 831 s
+     - 1425 to 1189 s
+   * - macro
+     - 1684 to 1049 s
+     - 1512 to 989 s
+     - 1763 to 1035 s
+   * - power
+     - 707 to 556 s
+     - 672 to 463 s
+     - not run
+
+The figures of those runs did not move. Sign-off starts its runs in the
+order of the rows, so the project's rows now begin with the longest (the sag
+decks and the outage). These attempts failed or saved too little:
+
+4. Device bypass without KLU saved 19% on the probe, but it moved the POR
+   release by 0.5 ns at tt, and with KLU it had already failed the ss_cold
+   release. Dropped.
+5. ``chgtol=1e-13`` took 29% of the time points away, but a latch of the
+   pd synchroniser changed state 0.4 ns before its clock edge, en rose a
+   cycle early and the mask never fell. The charge tolerance then exceeds the
+   few femtocoulombs on a latch's internal nodes. Dropped.
+6. A clock from a B-source with the same 1 ns edges, which sets no
+   breakpoints, saved no iterations (55240 against 57602), and flops switched
+   with no clock edge. Dropped.
+7. ``trtol=10`` saved 4% over KLU alone. ``itl4``, ``maxord=3``, ``vntol``,
+   ``abstol`` and a PWL clock changed the iterations by 2% or less, and a 2 us
+   start-up ramp saved 4 to 5%, because the POR still releases about 10 us
+   after the rail is up at ss_cold.
+8. The sag and outage scenarios were started 1 us after por_n first rises,
+   from a scenario clock (a B-source current into a capacitor) and a run that
+   stops at the scenario's end. sag_deep at ff_hot started its sag at 14.1 us
+   instead of 24 us and took 1060 s, but at ss_cold the outage and
+   sag_shallow decks ran for over 1370 s of CPU without finishing, more than
+   twice their time before. The rail there is a function of a node voltage,
+   so its corners set no breakpoints. Dropped.
+
+The clock edges set the cost, so what is left is fewer edges or fewer
+simulated microseconds. The sequencer's clock gate of the third stage stops
+the clocks of 9 of its 15 flops in OFF, but not the clock tree or the
+flops on the free clock. The macro scenario (110 us) belongs to a locked
+row, and the sag decks' return is fixed by the plan (at ff_hot 91 us after
+the 24 us start-up). Each of these runs takes 15 to 20 minutes of CPU, over
+the 15-minute aim for one run, and the CI time stays on the pending list.
+
 Crossings
 ---------
 
@@ -535,7 +582,7 @@ was added as a row.
      - 29.9 mV
      - 0.68 us
      - 0.27 us
-     - 1.249 V, 1.089 V
+     - 1.249 V, 1.087 V
      - 2.45 us
      - 6.65 uA, 23.6 nA
      - 0.94 mV
@@ -544,7 +591,7 @@ was added as a row.
      - 29.5 mV
      - 0.49 us
      - 0.21 us
-     - 1.465 V, 1.230 V
+     - 1.465 V, 1.229 V
      - 1.25 us
      - 9.08 uA, 13.6 nA
      - 1.68 mV
@@ -553,7 +600,7 @@ was added as a row.
      - 29.2 mV
      - 0.52 us
      - 0.23 us
-     - 1.170 V, 1.049 V
+     - 1.170 V, 1.048 V
      - 2.44 us
      - 8.80 uA, 21.2 nA
      - 1.60 mV
@@ -562,7 +609,7 @@ was added as a row.
      - 29.0 mV
      - 0.49 us
      - 0.23 us
-     - 1.496 V, 1.076 V
+     - 1.496 V, 1.071 V
      - 2.44 us
      - 8.27 uA, 11.4 nA
      - 1.16 mV
@@ -571,12 +618,14 @@ was added as a row.
      - 30.0 mV
      - 0.69 us
      - 0.24 us
-     - 1.204 V, 1.074 V
+     - 1.204 V, 1.072 V
      - 2.45 us
      - 7.25 uA, 33.3 nA
      - 1.88 mV
 
-The power-down currents are the power bench's window, with the POR's
+The POR column comes from the por bench run again at each crossing after
+Mfast was added (see the outage note below); the other columns are the first
+run's. The power-down currents are the power bench's window, with the POR's
 charging tail. The sequencer's power-down current with the clock running
 was 2.9 to 4.3 uA.
 

@@ -58,8 +58,11 @@ on a 10 mV/us fall, depending on the corner) empties the POR capacitor, which
 resets the sequencer to OFF: en falls, the comparator is forced to
 brown-out, and the mask rises. The wake then runs again only after the rail
 is back above the POR's release level (1.18 to 1.51 V on a 1 ms ramp).
-Note that the re-arm level depends on the fall rate, and that a 1 us outage
-to 0 V at ss_cold does not re-arm the POR; both are on the pending list.
+When the rail collapses, a low-Vt pfet turns the discharge switch on from
+the held node, so an outage to 0 V empties the capacitor at once. Note that
+the re-arm level depends on the fall rate, and that a droop of 20 ns to 1.6 V
+re-arms the POR at ff_hot; `make por-rates` prints both, and both are on the
+pending list.
 
 ## Layout
 
@@ -174,6 +177,7 @@ specification. Only a run that ends in `SIGNOFF PASS` is signed off;
 | `make op` | Operating points of the core's saturated devices at the three corners and at a 1.55 V rail at ss_cold, schematic and extracted side by side |
 | `make ipd` | Power-down current of each block and each supply pin at the three corners |
 | `make crossings` | Each block's shortest bench once at the crossings of the corner ranges, outside CI |
+| `make por-rates` | The POR alone at the three corners: its re-arm rail for falls of 1 to 1000 mV/us, and three short droops |
 
 On a fresh machine, `.ci/run` installs the packages and then calls
 `make test`; `make sim` needs nothing more than `make test` does.
