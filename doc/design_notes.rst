@@ -548,13 +548,56 @@ decks and the outage). These attempts failed or saved too little:
    twice their time before. The rail there is a function of a node voltage,
    so its corners set no breakpoints. Dropped.
 
-The clock edges set the cost, so what is left is fewer edges or fewer
-simulated microseconds. The sequencer's clock gate of the third stage stops
-the clocks of 9 of its 15 flops in OFF, but not the clock tree or the
-flops on the free clock. The macro scenario (110 us) belongs to a locked
-row, and the sag decks' return is fixed by the plan (at ff_hot 91 us after
-the 24 us start-up). Each of these runs takes 15 to 20 minutes of CPU, over
-the 15-minute aim for one run, and the CI time stays on the pending list.
+A clean-clone run of ``.ci/run`` with these changes (commit cc2a153, 8
+cores, with only five POR runs of a few seconds beside it during the build) took 2386 s of wall time, 40 minutes, of which
+the macro's ``signoff run`` took 2283 s. Each run had a core to itself, so
+its wall time below is close to its CPU time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - macro
+     - 1002 s
+     - 958 s
+     - 1154 s
+   * - sag_deep
+     - 941 s
+     - 761 s
+     - 958 s
+   * - outage
+     - 722 s
+     - 629 s
+     - 886 s
+   * - sag_shallow
+     - 585 s
+     - 515 s
+     - 741 s
+   * - ramp
+     - 488 s
+     - 486 s
+     - 550 s
+   * - power
+     - 446 s
+     - 393 s
+     - 496 s
+   * - lateref, vdd, 1.50 V, 1.635 V
+     - 408, 368, 357 s
+     - 336, 378, 347 s
+     - 394, 316, 325 s
+
+The whole-macro runs add up to about 266 CPU-minutes, so 8 cores need at
+least 33 minutes for them alone. The clock edges set the cost, so what is
+left is fewer edges or fewer simulated microseconds. The sequencer's clock
+gate of the third stage stops the clocks of 9 of its 15 flops in OFF, but
+not the clock tree or the flops on the free clock. The macro scenario
+(110 us) belongs to a locked row, and the sag decks' return is fixed by the
+plan (at ff_hot 91 us after the 24 us start-up). The macro at every corner
+and sag_deep at tt and ff_hot take over the 15 minutes that one run may
+take, and the CI time stays on the pending list.
 
 Crossings
 ---------

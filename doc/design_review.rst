@@ -81,7 +81,8 @@ the project's own configuration are named as ``bench.figure``.
      - Moderate
      - Budget redone. The whole-macro benches turned out slower than
        planned (about 3.5 s of CPU per simulated us with the sequencer on
-       transistors), so their scenarios were shortened.
+       transistors), so their scenarios were shortened, and the
+       whole-macro decks solve with KLU. CI stays over its aim (pending).
      - CI's own run time, recorded at each landing.
    * - R9
      - A reference that arrives after the rail at 1.50 V or 1.635 V releases

@@ -95,7 +95,7 @@ from its routed kit cells.
 ## Results
 
 The sign-off figures below come from one clean-clone run of `.ci/run` on
-commit d3e03c3 (2026-12-26, 8 cores, `signoff run` on both configurations).
+commit cc2a153 (2026-12-26, 8 cores, `signoff run` on both configurations).
 Every bench that holds the core simulates its extracted netlist; the ladder,
 POR and deglitch come from their schematics and the sequencer from its
 routed kit cells. The mismatch figures come from 30 fixed-seed samples at
@@ -117,12 +117,12 @@ the project's.
 | offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | |
 | bias_startup: settling after a ramp and after enable | at most 2 us | 0.23 us | 0.26 us | 0.22 us |
 | seq_bench: failed checks of the sequencer testbench | 0 | 0 of 63 | | |
-| pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.37 nA | 1.40 nA | 9.47 nA |
-| por_reset (own): failed checks; release on a 1 ms ramp; re-arm on a 10 mV/us fall | 0; release above 1.1 V; re-arm from 1.0 V to 0.1 V under release | 0; 1.401 V; 1.186 V | 0; 1.514 V; 1.079 V | 0; 1.182 V; 1.048 V |
+| pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.37 nA | 1.40 nA | 9.43 nA |
+| por_reset (own): failed checks; release on a 1 ms ramp; re-arm on a 10 mV/us fall | 0; release above 1.1 V; re-arm from 1.0 V to 0.1 V under release | 0; 1.401 V; 1.184 V | 0; 1.514 V; 1.075 V | 0; 1.182 V; 1.047 V |
 | failsafe (own): rail_ok with the bias forced off and on a slow ramp from 0.8 V | 0 | 0 | 0 | 0 |
 | sag_deep, sag_shallow (own): failed checks of a sag to 0.8 V and to 1.2 V and a slow return | 0 | 0, 0 | 0, 0 | 0, 0 |
 | late_reference (own): failed checks at vdd, 1.50 V and 1.635 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| outage (own): failed checks after 1 us and 8 us outages to 0 V | 0 | 0 | 1 (missed) | 0 |
+| outage (own): failed checks after 1 us and 8 us outages to 0 V | 0 | 0 | 0 | 0 |
 | op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 345 mV | 455 mV | 181 mV |
 
 The same run signed off the drawn core alone (`signoff/llano_core.toml`):
@@ -151,14 +151,10 @@ mirror changed. model_trip and por_ramp_model have no figure: the
 real-number model is not written yet. The whole list of what is not met or
 not built yet is `signoff/pending`, which CI prints.
 
-That run ended in SIGNOFF FAIL for llano_watch, because the outage row
-failed at ss_cold (por_n rose while the rail climbed back through 0.8 to
-1.6 V after the 1 us outage) and was not on the pending list then; it is on
-it now. Its other failures were the two model rows, which were listed. Both
-planted faults of the macro and the layout fault of the core were caught.
-It took 88 minutes of wall time on 8 cores, while two other simulations
-(the crossings, two at a time, and an outage diagnosis) shared the
-machine.
+That run ended in SIGNOFF OPEN for llano_watch: its only failures were the
+two model rows, which are on the pending list. Both planted faults of the
+macro and the layout fault of the core were caught. It took 40 minutes of
+wall time on 8 cores.
 
 ## Using it
 
@@ -182,11 +178,11 @@ specification. Only a run that ends in `SIGNOFF PASS` is signed off;
 On a fresh machine, `.ci/run` installs the packages and then calls
 `make test`; `make sim` needs nothing more than `make test` does.
 
-A whole `make test` took 88 minutes on 8 cores in the run of the results,
-with other simulations sharing the machine, against the 30 minutes that the
-specification aims CI at. The benches that simulate
-the sequencer's routed cells on transistors with a 10 MHz clock take 10 to
-25 minutes of CPU each. The design notes give each bench's CPU time.
+A whole `make test` took 40 minutes on 8 cores in the run of the results,
+against the 30 minutes that the specification aims CI at. The benches that
+simulate the sequencer's routed cells on transistors with a 10 MHz clock
+take 5 to 19 minutes of CPU each, almost all of it in the clock's edges. The
+design notes give each run's time.
 
 ## Layout of the sources
 
