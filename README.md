@@ -53,7 +53,7 @@ divided by one unit resistor, process and temperature cancel in the ratio and
 the trip point needs no trim.
 
 Below about 0.9 V the comparator cannot be trusted, so the POR locks the
-macro out at a low rail. A sag below the POR's re-arm level (1.05 to 1.19 V
+macro out at a low rail. A sag below the POR's re-arm level (1.05 to 1.18 V
 on a 10 mV/us fall, depending on the corner) empties the POR capacitor, which
 resets the sequencer to OFF: en falls, the comparator is forced to
 brown-out, and the mask rises. The wake then runs again only after the rail
