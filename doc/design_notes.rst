@@ -590,7 +590,11 @@ its wall time below is close to its CPU time:
      - 394, 316, 325 s
 
 The whole-macro runs add up to about 266 CPU-minutes, so 8 cores need at
-least 33 minutes for them alone. The clock edges set the cost, so what is
+least 33 minutes for them alone. Sign-off starts the macro's three runs first
+(at 1.5 minutes) and the project's rows only once the locked rows' runs have
+a core, so sag_deep starts at 13 minutes. The run ends with the nine lateref
+runs, which start from 26 minutes on as the sag and outage runs free their
+cores, and the last of which ends at 40 minutes. The clock edges set the cost, so what is
 left is fewer edges or fewer simulated microseconds. The sequencer's clock
 gate of the third stage stops the clocks of 9 of its 15 flops in OFF, but
 not the clock tree or the flops on the free clock. The macro scenario
