@@ -685,7 +685,7 @@ ss_cold: after the 1 us outage to 0 V, por_n rose at a 0.86 V rail on the
 hold is still at 1.22 V and the ramp at 0.79 V. A probe of the POR alone
 (same rail, ss_cold) showed the cause. When the rail collapsed, Msense
 shared hold with the sense node and Mdiode drained it, so hold fell to
-0.65 V within 0.4 us. dump, charged from hold through the weak Mpup, peaked
+0.65 V within 0.5 us. dump, charged from hold through the weak Mpup, peaked
 at 0.54 V. Mdump then barely conducts at 0 C, so the ramp kept 0.55 V
 through the outage and the Schmitt trigger released on the way back up. The
 first cut's POR passed the same deck because its clearing device drove dump

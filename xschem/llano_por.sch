@@ -471,7 +471,7 @@ C {devices/lab_pin.sym} 3220 -320 0 0 {name=l98 sig_type=std_logic lab=level}
 C {devices/lab_pin.sym} 3260 -290 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3260 -320 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {Holds dump low while level is above its threshold. Re-arm on a
-10 mV/us fall at 1.19 V (tt), 1.08 V (ss_cold), 1.05 V (ff_hot).} 3220 -275 0 0 0.2 0.2 {}
+10 mV/us fall at 1.18 V (tt), 1.07 V (ss_cold), 1.05 V (ff_hot).} 3220 -275 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3260 -160 0 0 {name=Cw5
 m=1
 value=2f
@@ -506,6 +506,7 @@ C {devices/lab_pin.sym} 3260 170 0 1 {name=l105 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 3220 200 0 0 {name=l106 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3260 230 0 1 {name=l107 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 3260 200 0 1 {name=l108 sig_type=std_logic lab=hold}
-T {Charges dump from hold at once when the rail collapses. The sense
-path drains hold within 0.3 us of an outage to 0 V, which leaves
+T {Charges dump from hold at once when the rail collapses. Low Vt and
+short, so it turns on once the rail is about 0.3 V under hold. The
+sense path drains hold within 0.5 us of an outage to 0 V, which leaves
 dump at 0.54 V at ss_cold without this device.} 3220 245 0 0 0.2 0.2 {}
