@@ -26,14 +26,26 @@ export SLOW_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SEQ_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.15
 
-# Build a light clock tree
-# The stock settings give each side of the clock gate two levels of clkbuf_8
-# and balance their latency with delay buffers, which costs more clock power in
-# power-down than the whole ungated design drew. Single-drive buffers without
-# insertion delay keep the free-running tree small, and hold is repaired on the
-# data paths instead.
+# Build the clock tree under the gate alone
+# Every flop runs from the clock gate, whose CLK pin is the only load on clk, so
+# the tree is built on gated_clk and nothing is inserted between the pin and the
+# gate: each buffer there would toggle in power-down. Single-drive buffers
+# without insertion delay keep the tree small, and hold is repaired on the data
+# paths instead.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
-  -no_insertion_delay -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
+  -no_insertion_delay -clk_nets gated_clk \
+  -buf_list sky130_fd_sc_hd__clkbuf_1 -root_buf sky130_fd_sc_hd__clkbuf_1
+
+# Keep long-channel pfets out of the netlist
+# The kit's ss model of the 0.42/0.5 hvt pfet in dlygate4sd3_1 leaks about
+# 158 nA in ngspice at ss and 0 C, against picowatts in the Liberty, so every
+# buffer, delay and inverter cell with a pfet longer than 0.15 um is left out,
+# and hold is repaired with minimum-length cells.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+  sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+  sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+  sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+  sky130_fd_sc_hd__clkinvlp_2 sky130_fd_sc_hd__clkinvlp_4
 
 # Use two cores at most
 export NUM_CORES := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))

@@ -53,12 +53,15 @@ module llano_watch_model #(
   logic rail_ok_last = 1'b0;
   logic bias_ok = 1'b0;
   logic ref_ok;
-  logic por_ok = 1'b0;
+  logic por_ok;
   logic hys;
   logic en;
   logic mask;
 
   // Sequencer, reset by the POR
+  // por_ok starts unknown and falls on the first step, which gives the
+  // sequencer's clear the edge that it needs. Its clock is gated off while
+  // por_ok is low, so no clock edge would reset it.
   llano_seq sequencer (
     .clk, .rst_n(por_ok), .pd, .bias_ok, .ref_ok, .en, .mask
   );

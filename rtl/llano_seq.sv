@@ -33,11 +33,18 @@ module llano_seq #(
   logic [1:0] state_next;
   logic [COUNT_WIDTH-1:0] count;
   logic [COUNT_WIDTH-1:0] count_next;
-  logic       clock_enable;
+  logic       clock_request;
   logic       gated_clk;
 
+  // Gate the clock at its pin
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .GATE(clock_request),
+    .CLK (clk),
+    .GCLK(gated_clk)
+  );
+
   // Release reset on the clock
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n)
       reset_sync <= 2'b00;
     else
@@ -45,23 +52,17 @@ module llano_seq #(
 
   assign reset_n = reset_sync[1];
 
-  // Synchronise pd on the free clock
+  // Synchronise pd
   // The pd synchroniser resets to power-down so that en cannot pulse before the first sample of pd arrives.
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n)
       pd_sync <= 2'b11;
     else
       pd_sync <= {pd_sync[0], pd};
 
-  // Synchronise bias_ok and ref_ok on the gated clock
-  // Both clear on the edge that enters OFF, so they already hold what they
-  // would load while the clock is stopped. A wake therefore sees ready one
-  // edge later than free-running synchronisers would show it.
+  // Synchronise bias_ok and ref_ok
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) begin
-      bias_sync <= 2'b00;
-      ref_sync  <= 2'b00;
-    end else if (state_next == OFF) begin
       bias_sync <= 2'b00;
       ref_sync  <= 2'b00;
     end else begin
@@ -107,31 +108,31 @@ module llano_seq #(
       endcase
   end
 
-  // Stop the gated clock while the state is OFF and stays OFF
-  // The reset synchroniser, the pd synchroniser and the state register stay
-  // on the free clock, so leaving reset and OFF never waits on a gated edge.
-  assign clock_enable = (state != OFF) || (state_next != OFF);
+  // Request an edge wherever one would change a flop
+  // Each term is the difference between flops' next values and their own, so
+  // an edge that the gate holds back is one that a free clock would have
+  // wasted. Only the first-stage terms read a raw input, and every other flop
+  // that is due to change holds the request through a term of flops alone, so
+  // a raw input that catches the gate's latch near an edge can cut short only
+  // an edge on which no flop but a first stage would change.
+  assign clock_request = rst_n & (
+      (reset_sync != 2'b11) ||
+      ({pd_sync[0], pd} != pd_sync) ||
+      ({bias_sync[0], bias_ok} != bias_sync) ||
+      ({ref_sync[0], ref_ok} != ref_sync) ||
+      (state == SETTLE) ||
+      (state_next != state) ||
+      (count_next != count));
 
-  sky130_fd_sc_hd__dlclkp_1 clock_gate (
-    .GATE(clock_enable),
-    .CLK (clk),
-    .GCLK(gated_clk)
-  );
-
-  // Register the state
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)
-      state <= OFF;
-    else
-      state <= state_next;
-
-  // Register the count on the gated clock
-  // The count is zero in OFF, which is also its next value there.
+  // Register the state and count
   always_ff @(posedge gated_clk or negedge reset_n)
-    if (!reset_n)
+    if (!reset_n) begin
+      state <= OFF;
       count <= '0;
-    else
+    end else begin
+      state <= state_next;
       count <= count_next;
+    end
 
   // Drive outputs from the state flops
   // mask decodes both bits so that the unused code 01 keeps it raised; no legal

@@ -83,6 +83,8 @@ module llano_watch_tb;
   int failed = 0;
   int unknowns = 0;
   bit reset_seen = 1'b0;
+  int gated_edges = 0;
+  int gated_mark;
 
   // Model parameters and the levels they give
   int  settle_cycles;
@@ -112,6 +114,10 @@ module llano_watch_tb;
   llano_watch_edges bod_log  (.signal(bod), .vdd);
   llano_watch_edges en_log   (.signal(dut.en), .vdd);
   llano_watch_edges mask_log (.signal(dut.mask), .vdd);
+
+  // Count the edges of the sequencer's gated clock
+  always @(posedge dut.sequencer.gated_clk)
+    gated_edges++;
 
   // Clock: 10 MHz, held low while stopped
   always #(PERIOD / 2)
@@ -596,6 +602,26 @@ module llano_watch_tb;
     #2000;
     set_reference(VREF_SOURCE);
     #2000;
+
+    // Watch the sequencer's gated clock in RUN, in power-down and on a wake
+    $display("gated clock: stopped in RUN through a sag and in power-down");
+    check_run("gated clock");
+    gated_mark = gated_edges;
+    check_sag("gated clock, sag to 1.55 V", 1.55);
+    check("gated clock: no edge in RUN through the sag", gated_edges == gated_mark);
+    clear_logs();
+    mid_cycle();
+    pd = 1'b1;
+    #2000;
+    gated_mark = gated_edges;
+    #10000;
+    check("gated clock: no edge over 10 us in power-down", gated_edges == gated_mark && dut.en === 1'b0);
+    mid_cycle();
+    release_pd(fall, edge_after);
+    #(WAKE_LIMIT + 2000.0);
+    check("gated clock: en rises on the third edge after pd falls, as on a free clock",
+          en_log.rises == 1 && magnitude(en_log.first_rise - edge_after - (WAKE_EDGES - 1) * PERIOD) < 1.0);
+    check_wake("gated clock, wake", fall);
 
     // Stop the clock in RUN
     $display("stopped clock: sags in RUN with the clock held low, then restart");
