@@ -62,6 +62,17 @@ for process in tt ss ff; do
 
   # Run one process
   echo "hold_leakage: simulating $process"
-  ngspice -b "$deck" >"$out/leakage_$process.log" 2>&1 || { echo "hold_leakage: ngspice failed on $deck" >&2; exit 1; }
-  grep -E "^$process " "$out/leakage_$process.log" || { echo "hold_leakage: no figures in $out/leakage_$process.log" >&2; exit 1; }
+  # ngspice writes its model warnings to the working folder, so it runs in $out.
+  (cd "$out" && ngspice -b "leakage_$process.sp" >"leakage_$process.log" 2>&1) ||
+    { echo "hold_leakage: ngspice failed on $deck" >&2; exit 1; }
+  grep -qiE "error|singular|failed" "$out/leakage_$process.log" &&
+    { echo "hold_leakage: ngspice reported a failure in $out/leakage_$process.log" >&2; exit 1; }
+
+  # Expect a figure for each cell, point and input level
+  set -- ${points[$process]}
+  expected=$(( ${#cells[@]} * ($# / 2) * 2 ))
+  count=$(grep -cE "^$process .* [0-9.e+-]+ nA$" "$out/leakage_$process.log")
+  [ "$count" -eq "$expected" ] ||
+    { echo "hold_leakage: $count of $expected figures in $out/leakage_$process.log" >&2; exit 1; }
+  grep -E "^$process " "$out/leakage_$process.log"
 done
