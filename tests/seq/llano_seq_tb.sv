@@ -717,6 +717,29 @@ module llano_seq_tb;
       end
     end
 
+    // Glitch rst_n low in RUN with the clock stopped
+    // Any low on rst_n clears the sequencer at once, however short, and the
+    // release then runs as after a power-up.
+    $display("reset: rst_n glitches in RUN");
+    for (phase = 0; phase < 3; phase++) begin
+      settle_in_run();
+      check_run_stopped($sformatf("rst_n glitch %0d", phase + 1));
+      if (phase == 0)
+        @(posedge clk);
+      else
+        mid_cycle();
+      #10;
+      rst_n = 1'b0;
+      #0.1;
+      check($sformatf("rst_n low for %0t: en low and mask high at once", phase < 2 ? SHORT_GLITCH : EDGE_GLITCH),
+            en === 1'b0 && mask === 1'b1 && dut.state === 2'b00);
+      #((phase < 2 ? SHORT_GLITCH : EDGE_GLITCH) - 0.1ns);
+      rst_n = 1'b1;
+      check_edge($sformatf("release after rst_n low for %0t", phase < 2 ? SHORT_GLITCH : EDGE_GLITCH),
+                 RELEASE_EDGES, 1'b1, 1'b1);
+    end
+    wait (dut.state === 2'b11);
+
     // Report the stopped edges seen by the monitor
     $display("      %0d edges held back, %0d in RUN and %0d in OFF", stopped_edges, stopped_in_run, stopped_in_off);
     check("clock stopped in RUN and in OFF", stopped_in_run > 0 && stopped_in_off > 0);
