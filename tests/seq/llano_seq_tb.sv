@@ -643,7 +643,7 @@ module llano_seq_tb;
         gated_mark = gated_edges;
         pulse_input(which, SHORT_GLITCH);
         watch_outputs(5, en_fell, mask_rose);
-        check($sformatf("%s low-or-high %0t between edges, %s half: no edge, no output moves",
+        check($sformatf("%s glitch of %0t between edges, %s half: no edge, no output moves",
                         input_names[which], SHORT_GLITCH, phase == 0 ? "high" : "low"),
               gated_edges == gated_mark && !en_fell && !mask_rose && dut.state === 2'b11);
       end
