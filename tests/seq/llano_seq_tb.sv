@@ -177,6 +177,8 @@ module llano_seq_tb;
   endtask
 
   // Check that the count is zero and each ready synchroniser holds its input
+  // This replaces the check that the ready synchronisers hold zero in OFF,
+  // since they now follow their inputs there.
   task automatic check_followed(input string name);
     check($sformatf("%s: count zero, ready synchronisers hold their inputs", name),
           dut.count === '0 && dut.bias_sync === {2{bias_ok}} && dut.ref_sync === {2{ref_ok}});
@@ -427,6 +429,8 @@ module llano_seq_tb;
     check_stopped("pd: OFF after ready toggles");
 
     // Wake with ready already present
+    // Every edge of the wake passes the gate now, where only the edge that left
+    // OFF reached the gated flops before.
     mid_cycle();
     pd = 1'b0;
     gated_mark = gated_edges;
