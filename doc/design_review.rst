@@ -5,7 +5,10 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second
 reading of the plan added the cases R9 to R12, and a review of the plan for
 the drawn core, the low-rail lockout, the model and the clock gating added
-R13 to R16. This table keeps each finding,
+R13 to R16. The review of the fourth-stage plan added R17 to R27, of which
+this table keeps those that the sequencer's clock gate and its co-simulated
+view answer (R18 and R22 to R26); the others wait on the level-held reset.
+This table keeps each finding,
 how serious it is, what was changed, and the bench that now covers it. Rows of
 the project's own configuration are named as ``bench.figure``.
 
@@ -121,12 +124,11 @@ the project's own configuration are named as ``bench.figure``.
        the reset synchroniser and the state register never see the edges
        that release reset, so en and por_n stay low for good.
      - Serious
-     - Only the counter and the bias_ok and ref_ok synchronisers run from
-       the kit's clock-gate cell, whose enable is off only while the state
-       is OFF and stays OFF; the reset and pd synchronisers and the state
-       register stay on the free clock. The ready synchronisers clear on
-       the edge that enters OFF, so the gated flops hold what they would
-       load.
+     - In the third stage only the counter and the ready synchronisers
+       were gated in OFF. Every flop now runs from one clock gate at the
+       clock pin, whose request is formed from rst_n, the raw inputs and the
+       flops' own outputs, so leaving reset and leaving OFF need no clock
+       edge to start the clock (see R24).
      - ``seq`` bench: the sequencer testbench, its reset test and its
        checks of the gated clock, and the macro testbench around the
        real-number model; the ``macro``, ``ramp`` and ``power`` benches on
@@ -161,3 +163,71 @@ the project's own configuration are named as ``bench.figure``.
        g5v0d10v5 switches and a level-shifted enable, selected at the
        comparator's input.
      - Nothing yet: it is later work.
+   * - R18
+     - The co-simulated sequencer cannot fail the low-rail decks: a constant
+       bridge threshold reads a por_ok released near 0.9 V as low, Verilog
+       flops keep their state at 0 V, and an ideal digital clock skips the
+       bench's source and cell.
+     - Serious
+     - Each bridged input is compared with half of v(vccd). A supply monitor
+       drives VPWR of every kit cell model from vccd against the flops'
+       retention level (0.55 V, the highest of the three corners' transistor
+       runs), so the flops go unknown in an outage and stay unknown until a
+       reset. The clock comes from the bench source, its 1 kOhm and
+       clkbuf_2, through the clock pin's own cell on transistors, and every
+       other pin passes its routed cell on transistors.
+     - ``make views``: an outage and a rail held at 1.0 V at tt on both
+       views, side by side (design notes); the ``retention`` and
+       ``cosim_restart`` benches; the unknown flag that every co-simulated
+       deck fails on.
+   * - R22
+     - The CPU table left out the assembled macro and put the macro and
+       power runs too low.
+     - Moderate
+     - The design notes' CPU table gives each bench's CPU per simulated
+       microsecond before and after the clock gate and the co-simulated
+       view, measured on one machine, and the macro's runs start first.
+     - The clean-clone CI run and the design notes' CPU table.
+   * - R23
+     - The kit's dlygate4sd3_1 hold buffer draws 158 nA at ss in ngspice
+       against picowatts in its Liberty, so a clock-stopped target would
+       measure a model effect.
+     - Moderate
+     - Hold is repaired with buf_2, and every cell with a pfet longer than
+       0.15 um is kept out of the flow. The power bench prints the Liberty
+       leakage sum of the routed cells at the nearest Liberty corner beside
+       its own figures.
+     - ``power`` bench (``power.iseq_pd_stopped_na`` and
+       ``power.liberty_leak_na``), ``flow/hold_leakage.sh`` and ``make ipd``.
+   * - R24
+     - With the clock stopped in RUN, a low of bias_ok or ref_ok that spans
+       exactly one edge leaves its sample in the first stage, and the
+       sequencer stays in RUN with ready high and the mask low.
+     - Serious
+     - The clock request holds while any synchroniser's input differs from
+       its first stage or its two stages differ, and in general while any
+       flop's next value differs from its own, so a stopped clock never
+       leaves work pending.
+     - ``seq`` bench: 130 ns lows of bias_ok and ref_ok in RUN after which
+       the mask rises, a monitor that both stages agree at every stopped
+       edge, and an enumeration of every flop state and input (row
+       seq_bench). The planted fault ``seq_request_second_stage`` drops the
+       stage term and is caught.
+   * - R25
+     - A pd pulse that spans one edge leaves a stale first stage, so a
+       second such pulse much later turns into a power-down and a full wake.
+     - Moderate
+     - The same request terms as R24.
+     - ``seq`` bench: two one-edge pd pulses 20 us apart in RUN, each
+       raising the mask once with en held (row seq_bench).
+   * - R26
+     - The CI budget did not close in core-seconds: the whole-macro runs
+       alone came to 6,400 to 20,100 core-seconds against the 14,400 that
+       8 cores give in 30 minutes.
+     - Moderate
+     - The sequencer's clock stops in RUN and OFF, and every whole-macro
+       deck but the macro and power benches runs the co-simulated view. CI
+       is budgeted at 12,000 core-seconds, the co-simulated decks at 100 s
+       each on average.
+     - The clean-clone CI run and the design notes' CPU table; ci_time on
+       the pending list while it misses.
