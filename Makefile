@@ -16,11 +16,12 @@ KLAYOUT ?= klayout
 
 .PHONY: ipd model por-rates plots all netlists lvs-netlists layout layout-png sim test unit op clean
 
-all: netlists lvs-netlists layout build/seq/llano_seq.spice
+all: netlists lvs-netlists layout build/seq/llano_seq.spice cosim
 
 include mk/seq.mk
 include mk/flow.mk
 include mk/crossings.mk
+include mk/cosim.mk
 
 # Netlist a leaf schematic into folder $(1) with the extra xschem settings $(2)
 # xschem exits without a netlist when HOME has no .xschem folder.

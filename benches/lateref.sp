@@ -1,7 +1,7 @@
 lateref: por_n while the reference arrives late
 .include spice/llano_core.spice
 .include spice/llano_afe.spice
-.include spice/llano_watch.spice
+.include spice/llano_watch_cosim.spice
 .include benches/fixtures.spice
 
 * Solve with KLU, which leaves every time point where it was and cuts the CPU
@@ -23,13 +23,13 @@ vpd npd 0 0
 xpd npd pd vb 0 bench_drive
 xclk clk vb 0 bench_clock
 
-xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(vdd) v(por_n)
+save v(vdd) v(por_n) v(xdut.xseq.unknown)
 tran 50n 42u
 let ratio = v(por_n) / (v(vdd) + 1e-3)
 let errors = 0
@@ -61,6 +61,14 @@ else
   else
     echo "lateref: pass at $&level V"
   end
+end
+
+* no unknown sequencer output with its rail up
+let unknown = 0
+meas tran unknown max v(xdut.xseq.unknown)
+if unknown > 0.5
+  echo "lateref: FAIL the sequencer's outputs were unknown with its rail up"
+  let errors = errors + 1
 end
 echo "errors = $&errors"
 .endc

@@ -1,7 +1,7 @@
 ramp: por_n on a 10 us rail ramp against the rising trip
 .include spice/llano_core.spice
 .include spice/llano_afe.spice
-.include spice/llano_watch.spice
+.include spice/llano_watch_cosim.spice
 .include benches/fixtures.spice
 
 * Solve with KLU, which leaves every time point where it was and cuts the CPU
@@ -23,13 +23,13 @@ xpd npd pd vb 0 bench_drive
 xclk clk vb 0 bench_clock
 xref vref 0 bench_reference level={vref}
 
-xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(vdd) v(por_n)
+save v(vdd) v(por_n) v(xdut.xseq.unknown)
 tran 50n 59u
 let over = v(por_n) - 0.5 * v(vdd)
 
@@ -58,6 +58,14 @@ meas tran p08 find v(por_n) at=$&t08
 if p08 > 0.24
   echo "ramp: por_n at $&p08 V with the rail at 0.8 V"
   let margin_mv = (0.8 - vrise) * 1000
+end
+
+* no unknown sequencer output with its rail up
+let unknown = 0
+meas tran unknown max v(xdut.xseq.unknown)
+if unknown > 0.5
+  echo "ramp: the sequencer's outputs were unknown with its rail up"
+  quit 1
 end
 echo "rise_v = $&vrise"
 echo "first_v = $&vfirst"

@@ -28,13 +28,13 @@ xpd npd pd vb 0 bench_drive
 xclk clk vb 0 bench_clock
 xref vref 0 bench_reference level={vref}
 
-xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(vdd) v(por_n)
+save v(vdd) v(por_n) v(xdut.xseq.unknown)
 tran 50n $&tend
 let ratio = v(por_n) / (v(vdd) + 1e-3)
 let over = v(por_n) - 0.5 * v(vdd)
@@ -79,5 +79,13 @@ end
 let vrise = -1
 meas tran vrise find v(vdd) when over=0 rise=1 from=$&tup
 echo "por_rise_v = $&vrise"
+
+* no unknown sequencer output with its rail up
+let unknown = 0
+meas tran unknown max v(xdut.xseq.unknown)
+if unknown > 0.5
+  echo "sag: FAIL the sequencer's outputs were unknown with its rail up"
+  let errors = errors + 1
+end
 echo "errors = $&errors"
 .endc

@@ -1,0 +1,10 @@
+held_rail: por_n and bod with the rail held under the trip
+.include spice/llano_core.spice
+.include spice/llano_afe.spice
+.include spice/llano_watch_cosim.spice
+.include benches/fixtures.spice
+
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
+.csparam cosim = 1
+.include benches/held_rail.spice
+.end

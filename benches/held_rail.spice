@@ -1,0 +1,121 @@
+* Held-rail scenario of the held-rail decks
+* The deck that includes this file places xdut and sets cosim to 1 for the
+* co-simulated sequencer, whose unknown flag it then checks.
+.options klu
+
+* rail ramps to vhold in 10 us and holds for 60 us
+.param vhold = 1.0
+.func rail(t) {pwl(t, 0,0, 10u,vhold, 70u,vhold)}
+brail nrail 0 v = rail(time)
+rrail nrail vdd 1
+bccd nccd 0 v = rail(time)
+rccd nccd vccd 1
+bbench vb 0 v = rail(time)
+
+vpd npd 0 0
+xpd npd pd vb 0 bench_drive
+xclk clk vb 0 bench_clock
+xref vref 0 bench_reference level={vref}
+
+xload_bod bod vb 0 bench_load
+xload_por_n por_n vb 0 bench_load
+
+* Start the POR capacitor at the held rail, as the slowest ramps leave it.
+* A 10 us ramp alone leaves it short of the release, under the charging pfet's drop.
+.ic v(xdut.xafe.xpor.ramp) = {vhold}
+
+.control
+set num_threads=1
+save v(vdd) v(por_n) v(bod) v(xdut.por_ok) v(xdut.en) v(xdut.mask)
+if cosim > 0
+  save v(xdut.xseq.unknown)
+end
+tran 50n 70u
+let errors = 0
+let por_n_ratio = v(por_n) / (v(vdd) + 1e-3)
+let bod_ratio = v(bod) / (v(vdd) + 1e-3)
+let en_over = v(xdut.en) - 0.5 * v(vdd)
+let mask_over = v(xdut.mask) - 0.5 * v(vdd)
+let ok_over = v(xdut.por_ok) - 0.5 * v(vdd)
+
+* window from half the held rail to the end
+let level = 0
+meas tran level find v(vdd) at=65u
+let half = 0.5 * level
+let tstart = -1
+meas tran tstart when v(vdd)=$&half rise=1
+
+* por_ok release
+let por_ok_us = -1
+let tok = -1
+meas tran tok when ok_over=0 rise=last from=$&tstart
+if tok > 0
+  let por_ok_us = tok * 1e6
+else
+  echo "held_rail: FAIL por_ok never released"
+  let errors = errors + 1
+end
+
+* count the rises of en and the falls of mask
+let en_rises = 0
+let en_first_us = -1
+let k = 1
+while k <= 40
+  let edge = -1
+  meas tran edge when en_over=0 rise=$&k from=$&tstart
+  if edge < 0
+    break
+  end
+  if k = 1
+    let en_first_us = edge * 1e6
+  end
+  let en_rises = k
+  let k = k + 1
+end
+let mask_falls = 0
+let mask_first_us = -1
+let k = 1
+while k <= 40
+  let edge = -1
+  meas tran edge when mask_over=0 fall=$&k from=$&tstart
+  if edge < 0
+    break
+  end
+  if k = 1
+    let mask_first_us = edge * 1e6
+  end
+  let mask_falls = k
+  let k = k + 1
+end
+
+* por_n and bod over the held rail
+let por_n_max = 9
+let bod_min = -9
+meas tran por_n_max max por_n_ratio from=$&tstart to=70u
+meas tran bod_min min bod_ratio from=$&tstart to=70u
+if por_n_max > 0.3
+  echo "held_rail: FAIL por_n rose to $&por_n_max of the rail"
+  let errors = errors + 1
+end
+if bod_min < 0.7
+  echo "held_rail: FAIL bod fell to $&bod_min of the rail"
+  let errors = errors + 1
+end
+
+* no unknown sequencer output with its rail up
+let unknown = 0
+if cosim > 0
+  meas tran unknown max v(xdut.xseq.unknown)
+end
+if unknown > 0.5
+  echo "held_rail: FAIL the sequencer's outputs were unknown with its rail up"
+  let errors = errors + 1
+end
+echo "held_rail: rail $&level V, por_ok at $&por_ok_us us, en rises $&en_rises (first at $&en_first_us us), mask falls $&mask_falls (first at $&mask_first_us us)"
+echo "por_ok_us = $&por_ok_us"
+echo "en_rises = $&en_rises"
+echo "mask_falls = $&mask_falls"
+echo "por_n_max = $&por_n_max"
+echo "bod_min = $&bod_min"
+echo "errors = $&errors"
+.endc

@@ -1,0 +1,10 @@
+held_rail_routed: por_n and bod with the rail held under the trip, sequencer on transistors
+.include spice/llano_core.spice
+.include spice/llano_afe.spice
+.include spice/llano_watch.spice
+.include benches/fixtures.spice
+
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+.csparam cosim = 0
+.include benches/held_rail.spice
+.end

@@ -1,0 +1,10 @@
+outage_routed: re-arm after 1 us and 8 us outages to 0 V, sequencer on transistors
+.include spice/llano_core.spice
+.include spice/llano_afe.spice
+.include spice/llano_watch.spice
+.include benches/fixtures.spice
+
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+.csparam cosim = 0
+.include benches/outage.spice
+.end
