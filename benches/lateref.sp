@@ -8,6 +8,11 @@ lateref: por_n while the reference arrives late
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
+* Bypass settled devices: with the flops in Icarus only the clock chain moves
+* at each edge. Trapezoidal steps are not used, because their rejected steps
+* move the analog time back behind Icarus, which cannot step back.
+.options bypass=1
+
 * rail ramps to vhold in 10 us; the reference steps from 0 V at 30 us
 * The row sets vhold to vdd, 1.50 V and 1.635 V, one run each.
 .param vhold = {vdd}

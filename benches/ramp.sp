@@ -8,6 +8,11 @@ ramp: por_n on a 10 us rail ramp against the rising trip
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
+* Bypass settled devices: with the flops in Icarus only the clock chain moves
+* at each edge. Trapezoidal steps are not used, because their rejected steps
+* move the analog time back behind Icarus, which cannot step back.
+.options bypass=1
+
 * 10 us ramp to vdd, then down to 1.55 V and a slow 2 mV/us ramp through the rising trip
 * The sag waits until 26 us, because the macro is released late at ss_cold.
 * The slow part spans 1.625 V to 1.675 V, which holds the rising trip of all three corners.

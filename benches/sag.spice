@@ -3,6 +3,11 @@
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
+* Bypass settled devices: with the flops in Icarus only the clock chain moves
+* at each edge. Trapezoidal steps are not used, because their rejected steps
+* move the analog time back behind Icarus, which cannot step back.
+.options bypass=1
+
 * Start the sag as soon as the macro is in RUN at every corner, because the
 * return through the low rail is the slowest part of any whole-macro run.
 * The deck that includes this file sets the sag's level, vlow.

@@ -20,3 +20,14 @@ build/seq/llano_seq_cosim.vvp: build/seq/llano_seq_cosim.v
 	$(IVERILOG) -g2005 -s llano_seq_logic -o $@ $< $(SEQ_KIT_VERILOG)/primitives.v $(SEQ_KIT_VERILOG)/sky130_fd_sc_hd.v
 
 cosim: build/seq/llano_seq_cosim.spice build/seq/llano_seq_cosim.vvp
+
+# Outage and 1.0 V held rail at tt on both views, figures side by side
+VIEWS_BENCHES := outage outage_routed held_rail held_rail_routed
+
+.PHONY: views
+
+views: all
+	@echo "views: $(VIEWS_BENCHES) at tt, three at a time"
+	@status=0; $(SIGNOFF) sim $(CONFIG) $(VIEWS_BENCHES) --corner tt -j3 --out build/views || status=$$?; \
+	  $(PYTHON) tools/views.py build/views outage:outage_routed held_rail:held_rail_routed || status=1; \
+	  exit $$status

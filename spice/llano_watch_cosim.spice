@@ -9,4 +9,5 @@ cw_pd pd vss 30f
 .ends llano_watch_cosim
 
 * Compiled gate-level netlist of the sequencer
-.model cosim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/llano_seq_cosim.vvp"]
+* Outputs leave 1 ns after Icarus gives them, on top of the flops' own 1 ns.
+.model cosim_logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/seq/llano_seq_cosim.vvp"]
