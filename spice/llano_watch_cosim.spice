@@ -9,5 +9,8 @@ cw_pd pd vss 30f
 .ends llano_watch_cosim
 
 * Compiled gate-level netlist of the sequencer
-* Outputs leave 1 ns after Icarus gives them, on top of the flops' own 1 ns.
-.model cosim_logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/seq/llano_seq_cosim.vvp"]
+* Outputs leave 50 ns after Icarus gives them. A delay shorter than the
+* deck's largest time step (its tran step, 50 ns) makes d_cosim cut a step
+* short, and a rejected retry then falls behind Icarus, which cannot step
+* back (time reversal at ss_cold in sag_deep with 1 ns).
+.model cosim_logic d_cosim simulation="ivlng" delay=50n sim_args=["$ROOT/build/seq/llano_seq_cosim.vvp"]
