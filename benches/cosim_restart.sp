@@ -25,7 +25,8 @@ cmask mask 0 30f
 .control
 set num_threads=1
 save v(vccd) v(en) v(mask) v(xdut.unknown)
-tran 20n 15u
+* cap the step at the logic's output delay
+tran 20n 15u 0 10n
 let errors = 0
 
 * known after the reset and after the shallow dip, unknown after the outage

@@ -1,6 +1,7 @@
 * Held-rail scenario of the held-rail decks
 * The deck that includes this file places xdut and sets cosim to 1 for the
-* co-simulated sequencer, whose unknown flag it then checks.
+* co-simulated sequencer, whose unknown flag it then checks, and tmax, the
+* largest time step.
 .options klu
 
 * rail ramps to vhold in 10 us and holds for 60 us
@@ -30,7 +31,7 @@ save v(vdd) v(por_n) v(bod) v(xdut.por_ok) v(xdut.en) v(xdut.mask)
 if cosim > 0
   save v(xdut.xseq.unknown)
 end
-tran 50n 70u
+tran 50n 70u 0 $&tmax
 let errors = 0
 let por_n_ratio = v(por_n) / (v(vdd) + 1e-3)
 let bod_ratio = v(bod) / (v(vdd) + 1e-3)

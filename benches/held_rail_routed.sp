@@ -6,5 +6,6 @@ held_rail_routed: por_n and bod with the rail held under the trip, sequencer on 
 
 xdut vdd vccd 0 vref clk pd por_n bod llano_watch
 .csparam cosim = 0
+.csparam tmax = 50n
 .include benches/held_rail.spice
 .end

@@ -6,6 +6,7 @@ outage: re-arm after 1 us and 8 us outages to 0 V
 
 xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 .csparam cosim = 1
+.csparam tmax = 10n
 
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
 * at each edge. Trapezoidal steps are not used, because their rejected steps

@@ -1,6 +1,7 @@
 * Outage scenario of the outage decks
 * The deck that includes this file places xdut and sets cosim to 1 for the
-* co-simulated sequencer, whose unknown flag it then checks.
+* co-simulated sequencer, whose unknown flag it then checks, and tmax, the
+* largest time step.
 * Solve with KLU, which leaves every time point where it was and cuts the CPU
 * time of the 6200 equations by a quarter to a third.
 .options klu
@@ -28,7 +29,7 @@ save v(vdd) v(por_n) v(xdut.por_ok)
 if cosim > 0
   save v(xdut.xseq.unknown)
 end
-tran 50n 98u
+tran 50n 98u 0 $&tmax
 let ratio = v(por_n) / (v(vdd) + 1e-3)
 let pok = v(xdut.por_ok) / (v(vdd) + 1e-3)
 let errors = 0

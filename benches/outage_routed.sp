@@ -6,5 +6,6 @@ outage_routed: re-arm after 1 us and 8 us outages to 0 V, sequencer on transisto
 
 xdut vdd vccd 0 vref clk pd por_n bod llano_watch
 .csparam cosim = 0
+.csparam tmax = 50n
 .include benches/outage.spice
 .end

@@ -35,7 +35,8 @@ xload_por_n por_n vb 0 bench_load
 .control
 set num_threads=1
 save v(vdd) v(por_n) v(xdut.xseq.unknown)
-tran 50n 59u
+* cap the step at the logic's output delay
+tran 50n 59u 0 10n
 let over = v(por_n) - 0.5 * v(vdd)
 
 * rising trip from the slow ramp

@@ -40,7 +40,8 @@ xload_por_n por_n vb 0 bench_load
 .control
 set num_threads=1
 save v(vdd) v(por_n) v(xdut.xseq.unknown)
-tran 50n $&tend
+* cap the step at the logic's output delay
+tran 50n $&tend 0 10n
 let ratio = v(por_n) / (v(vdd) + 1e-3)
 let over = v(por_n) - 0.5 * v(vdd)
 let errors = 0

@@ -9,8 +9,8 @@ cw_pd pd vss 30f
 .ends llano_watch_cosim
 
 * Compiled gate-level netlist of the sequencer
-* Outputs leave 50 ns after Icarus gives them. A delay shorter than the
-* deck's largest time step (its tran step, 50 ns) makes d_cosim cut a step
+* Outputs leave 10 ns after Icarus gives them, and every deck caps its time
+* step at 10 ns. With a step longer than this delay d_cosim cuts the step
 * short, and a rejected retry then falls behind Icarus, which cannot step
-* back (time reversal at ss_cold in sag_deep with 1 ns).
-.model cosim_logic d_cosim simulation="ivlng" delay=50n sim_args=["$ROOT/build/seq/llano_seq_cosim.vvp"]
+* back (time reversal, sag_deep at ss_cold with 1 ns).
+.model cosim_logic d_cosim simulation="ivlng" delay=10n sim_args=["$ROOT/build/seq/llano_seq_cosim.vvp"]
