@@ -56,7 +56,7 @@ def check_ports(module):
 def name_nets(module, port_bits):
     """Give every net a node name that both SPICE and Verilog accept."""
     names = {bit: name for name, bit in port_bits.items()}
-    used = set(SUPPLIES) | set(PINS) | {"power", "unknown", "half"}
+    used = set(SUPPLIES) | set(PINS) | {"power", "released", "unknown", "undefined", "half"}
     for name, net in sorted(module.get("netnames", {}).items(), key=lambda item: item[1].get("hide_name", 0)):
         for index, bit in enumerate(net["bits"]):
             if not isinstance(bit, int) or bit in names:
@@ -149,7 +149,7 @@ def split(cells, port_bits):
 
 
 def write_verilog(path, cells, analog, names, to_logic, from_logic, kit_ports, source):
-    inputs = ["power"] + [names[bit] for bit in to_logic]
+    inputs = ["power", "released"] + [names[bit] for bit in to_logic]
     outputs = [names[bit] for bit in from_logic] + ["unknown"]
     boundary = set(to_logic) | set(from_logic)
     wires = sorted({names[bit] for instance, (_, pins) in cells.items() if instance not in analog
@@ -193,12 +193,14 @@ def write_verilog(path, cells, analog, names, to_logic, from_logic, kit_ports, s
         lines.append(f"  {kind} {label} ({', '.join(connections)});")
         count += 1
 
-    # Flag unknown outputs while powered
+    # Flag unknown outputs while powered and out of reset
     # The flag waits 100 ns, one clock period, because a reset takes a few unit delays to clear the flops.
+    # It reads rst_n at the port, because at ss_cold the pin cell passes a low rst_n as a high level
+    # until the rail is near 0.7 V, and the unknown state that this leaves is harmless while rst_n is low.
     watched = " ".join(["{"] + [", ".join(outputs[:-1])] + ["}"])
     lines += [
         "",
-        f"  wire undefined = power & ((^{watched}) === 1'bx);",
+        f"  wire undefined = power & released & ((^{watched}) === 1'bx);",
         "  assign #(100, 0) unknown = undefined;",
         "endmodule",
         "",
@@ -252,6 +254,7 @@ def write_spice(path, cells, analog, names, to_logic, from_logic, kit_ports, opt
     digital_in = " ".join(f"d_{names[bit]}" for bit in to_logic)
     lines += [
         f"ainputs [{sensed}] [{digital_in}] cosim_input",
+        "areleased [%vd(rst_n half)] [released] cosim_input",
         f".model cosim_input adc_bridge in_low=0 in_high=0 rise_delay={options.delay} fall_delay={options.delay}",
         "",
         "* gate-level netlist in Icarus",
@@ -259,10 +262,11 @@ def write_spice(path, cells, analog, names, to_logic, from_logic, kit_ports, opt
     digital_out = " ".join(f"d_{names[bit]}" for bit in from_logic)
     lines += [
         "* The includer gives the model cosim_logic, because only a deck reaches the project's root.",
-        f"alogic [power {digital_in}] [{digital_out} d_unknown] cosim_logic",
+        f"alogic [power released {digital_in}] [{digital_out} d_unknown] cosim_logic",
         "",
         "* outputs scaled to the rail",
-        "* An unknown leaves at half the rail, and the flag unknown is 1 V while a powered output stays unknown.",
+        "* An unknown leaves at half the rail. The flag unknown is 1 V while an output stays unknown",
+        "* with the logic powered and rst_n high at the port.",
     ]
     levels = " ".join(f"u_{names[bit]}" for bit in from_logic)
     lines += [

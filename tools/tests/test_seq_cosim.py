@@ -103,7 +103,8 @@ def test_clock_gate_on_clock_pin(tmp_path):
 
     # Crossings: the gate's output into the logic, its GATE input back out
     logic = re.search(r"^alogic \[(.*?)\] \[(.*?)\] cosim_logic", spice, re.M)
-    assert logic[1].split() == ["power", "d_reset", "d_n11", "d_n12", "d_n13", "d_gclk"]
+    assert logic[1].split() == ["power", "released", "d_reset", "d_n11", "d_n12", "d_n13", "d_gclk"]
+    assert "areleased [%vd(rst_n half)] [released] cosim_input" in spice
     assert logic[2].split() == ["d_state", "d_n18", "d_unknown"]
     assert "%vd(gclk half)" in spice and "%vd(reset half)" in spice
     assert "bstate state vss v = v(u_state) * v(vccd, vss)" in spice
@@ -158,9 +159,9 @@ def test_missing_input_fails(tmp_path):
 BENCH = """\
 `timescale 1ns / 1ps
 module bench;
-  reg power = 1, reset = 0, sample = 0, running = 1, gclk = 0, one = 1;
+  reg power = 1, released = 1, reset = 0, sample = 0, running = 1, gclk = 0, one = 1;
   wire state, held, unknown;
-  llano_seq_logic dut (.power(power), .reset(reset), .n11(sample), .n12(one), .n13(one), .gclk(gclk),
+  llano_seq_logic dut (.power(power), .released(released), .reset(reset), .n11(sample), .n12(one), .n13(one), .gclk(gclk),
                        .state(state), .n18(held), .unknown(unknown));
   always #50 gclk = running ? ~gclk : 1'b0;
   initial begin
@@ -172,6 +173,8 @@ module bench;
     power = 1; reset = 1;
     #40 $display("powered %b %b %b", state, held, unknown);
     #200 $display("still %b %b %b", state, held, unknown);
+    released = 0;
+    #10 $display("reset_low %b %b %b", state, held, unknown);
     reset = 0;
     #200 $display("cleared %b %b %b", state, held, unknown);
     $finish;
@@ -195,4 +198,5 @@ def test_monitor_sets_flops_unknown(tmp_path):
     assert states["unpowered"] == "x x 0"
     assert states["powered"] == "x x 0"
     assert states["still"] == "x x 1"
+    assert states["reset_low"] == "x x 0"
     assert states["cleared"] == "0 1 0"
