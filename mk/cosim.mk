@@ -23,11 +23,12 @@ cosim: build/seq/llano_seq_cosim.spice build/seq/llano_seq_cosim.vvp
 
 # Outage and 1.0 V held rail at tt on both views, figures side by side
 VIEWS_BENCHES := outage outage_routed held_rail held_rail_routed
+VIEWS_JOBS ?= 3
 
 .PHONY: views
 
 views: all
-	@echo "views: $(VIEWS_BENCHES) at tt, three at a time"
-	@status=0; $(SIGNOFF) sim $(CONFIG) $(VIEWS_BENCHES) --corner tt -j3 --out build/views || status=$$?; \
+	@echo "views: $(VIEWS_BENCHES) at tt, $(VIEWS_JOBS) at a time"
+	@status=0; $(SIGNOFF) sim $(CONFIG) $(VIEWS_BENCHES) --corner tt -j$(VIEWS_JOBS) --out build/views || status=$$?; \
 	  $(PYTHON) tools/views.py build/views outage:outage_routed held_rail:held_rail_routed || status=1; \
 	  exit $$status
