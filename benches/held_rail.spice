@@ -89,11 +89,12 @@ while k <= 40
   let k = k + 1
 end
 
-* por_n and bod over the held rail
+* por_n from half the held rail, bod once the rail is held
+* bod is not yet driven high at the start of the ramp, so its window starts at 10 us.
 let por_n_max = 9
 let bod_min = -9
 meas tran por_n_max max por_n_ratio from=$&tstart to=70u
-meas tran bod_min min bod_ratio from=$&tstart to=70u
+meas tran bod_min min bod_ratio from=10u to=70u
 if por_n_max > 0.3
   echo "held_rail: FAIL por_n rose to $&por_n_max of the rail"
   let errors = errors + 1
