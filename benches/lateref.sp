@@ -9,8 +9,9 @@ lateref: por_n while the reference arrives late
 .options klu
 
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
-* at each edge. Trapezoidal steps are not used, because their rejected steps
-* move the analog time back behind Icarus, which cannot step back.
+* at each edge. Trapezoidal integration is not used, because before the 10 ns
+* step cap its rejected steps took the solver back behind Icarus, which
+* cannot step back.
 .options bypass=1
 
 * rail ramps to vhold in 10 us; the reference steps from 0 V at 30 us

@@ -9,8 +9,9 @@ xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 .csparam tmax = 10n
 
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
-* at each edge. Trapezoidal steps are not used, because their rejected steps
-* move the analog time back behind Icarus, which cannot step back.
+* at each edge. Trapezoidal integration is not used, because before the 10 ns
+* step cap its rejected steps took the solver back behind Icarus, which
+* cannot step back.
 .options bypass=1
 .include benches/outage.spice
 .end

@@ -9,8 +9,9 @@ ramp: por_n on a 10 us rail ramp against the rising trip
 .options klu
 
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
-* at each edge. Trapezoidal steps are not used, because their rejected steps
-* move the analog time back behind Icarus, which cannot step back.
+* at each edge. Trapezoidal integration is not used, because before the 10 ns
+* step cap its rejected steps took the solver back behind Icarus, which
+* cannot step back.
 .options bypass=1
 
 * 10 us ramp to vdd, then down to 1.55 V and a slow 2 mV/us ramp through the rising trip

@@ -4,8 +4,9 @@
 .options klu
 
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
-* at each edge. Trapezoidal steps are not used, because their rejected steps
-* move the analog time back behind Icarus, which cannot step back.
+* at each edge. Trapezoidal integration is not used, because before the 10 ns
+* step cap its rejected steps took the solver back behind Icarus, which
+* cannot step back.
 .options bypass=1
 
 * Start the sag as soon as the macro is in RUN at every corner, because the
