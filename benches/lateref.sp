@@ -1,12 +1,18 @@
 lateref: por_n while the reference arrives late
 .include spice/llano_core.spice
 .include spice/llano_afe.spice
-.include spice/llano_watch.spice
+.include spice/llano_watch_cosim.spice
 .include benches/fixtures.spice
 
 * Solve with KLU, which leaves every time point where it was and cuts the CPU
 * time of the 6200 equations by a quarter to a third.
 .options klu
+
+* Bypass settled devices: with the flops in Icarus only the clock chain moves
+* at each edge. Trapezoidal integration is not used, because before the 10 ns
+* step cap its rejected steps took the solver back behind Icarus, which
+* cannot step back.
+.options bypass=1
 
 * rail ramps to vhold in 10 us; the reference steps from 0 V at 30 us
 * The row sets vhold to vdd, 1.50 V and 1.635 V, one run each.
@@ -23,14 +29,15 @@ vpd npd 0 0
 xpd npd pd vb 0 bench_drive
 xclk clk vb 0 bench_clock
 
-xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(vdd) v(por_n)
-tran 50n 42u
+save v(vdd) v(por_n) v(xdut.xseq.unknown)
+* cap the step at the logic's output delay
+tran 50n 42u 0 10n
 let ratio = v(por_n) / (v(vdd) + 1e-3)
 let errors = 0
 let t08 = -1
@@ -61,6 +68,14 @@ else
   else
     echo "lateref: pass at $&level V"
   end
+end
+
+* no unknown sequencer output with its rail up
+let unknown = 0
+meas tran unknown max v(xdut.xseq.unknown)
+if unknown > 0.5
+  echo "lateref: FAIL the sequencer's outputs were unknown with its rail up"
+  let errors = errors + 1
 end
 echo "errors = $&errors"
 .endc

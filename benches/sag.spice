@@ -3,6 +3,12 @@
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
+* Bypass settled devices: with the flops in Icarus only the clock chain moves
+* at each edge. Trapezoidal integration is not used, because before the 10 ns
+* step cap its rejected steps took the solver back behind Icarus, which
+* cannot step back.
+.options bypass=1
+
 * Start the sag as soon as the macro is in RUN at every corner, because the
 * return through the low rail is the slowest part of any whole-macro run.
 * The deck that includes this file sets the sag's level, vlow.
@@ -28,14 +34,15 @@ xpd npd pd vb 0 bench_drive
 xclk clk vb 0 bench_clock
 xref vref 0 bench_reference level={vref}
 
-xdut vdd vccd 0 vref clk pd por_n bod llano_watch
+xdut vdd vccd 0 vref clk pd por_n bod llano_watch_cosim
 xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(vdd) v(por_n)
-tran 50n $&tend
+save v(vdd) v(por_n) v(xdut.xseq.unknown)
+* cap the step at the logic's output delay
+tran 50n $&tend 0 10n
 let ratio = v(por_n) / (v(vdd) + 1e-3)
 let over = v(por_n) - 0.5 * v(vdd)
 let errors = 0
@@ -79,5 +86,13 @@ end
 let vrise = -1
 meas tran vrise find v(vdd) when over=0 rise=1 from=$&tup
 echo "por_rise_v = $&vrise"
+
+* no unknown sequencer output with its rail up
+let unknown = 0
+meas tran unknown max v(xdut.xseq.unknown)
+if unknown > 0.5
+  echo "sag: FAIL the sequencer's outputs were unknown with its rail up"
+  let errors = errors + 1
+end
 echo "errors = $&errors"
 .endc
