@@ -77,14 +77,19 @@ sim: all
 
 # Run the unit tests, the sequencer bench and the whole sign-off of both configurations
 unit:
-	@echo "test: operating-point tool"
+	@echo "test: unit tests of the tools"
 	$(PYTHON) -m pytest -q tools/tests
 
+# Sign off the drawn core beside the macro, so the macro's longest runs start at once
+# The core's report is printed after the macro's, and either failure fails the target.
 test: all unit seq-test
-	@echo "test: signoff run $(CORE_CONFIG)"
-	$(SIGNOFF) run $(CORE_CONFIG)
+	@echo "test: signoff run $(CORE_CONFIG) in the background, log in build/signoff_core.log"
 	@echo "test: signoff run $(CONFIG)"
-	$(SIGNOFF) run $(CONFIG)
+	@$(SIGNOFF) run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	  $(SIGNOFF) run $(CONFIG); macro=$$?; \
+	  wait $$core; core_status=$$?; \
+	  echo "test: signoff run $(CORE_CONFIG)"; cat build/signoff_core.log; \
+	  [ $$macro -eq 0 ] && [ $$core_status -eq 0 ]
 
 # Operating points at the three corners and at the low-rail case
 # Each run prints the margins of the schematic and the extracted core side by side.

@@ -4,6 +4,11 @@
 * largest time step.
 .options klu
 
+* Count a latch node's charge in the truncation error
+* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
+* node, and at ff a flop then flipped with no clock edge.
+.options chgtol=1e-15
+
 * rail ramps to vhold in 10 us and holds for 60 us
 .param vhold = 1.0
 .func rail(t) {pwl(t, 0,0, 10u,vhold, 70u,vhold)}

@@ -6,6 +6,11 @@
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
+* Count a latch node's charge in the truncation error
+* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
+* node, and at ff a flop then flipped with no clock edge.
+.options chgtol=1e-15
+
 * outages at 30 us (1 us) and 60 us (8 us), each back on a 10 us ramp
 .func rail(t) {pwl(t, 0,0, 10u,vdd, 30u,vdd, 30.1u,0, 31.1u,0, 41.1u,vdd,
 + 60u,vdd, 60.1u,0, 68.1u,0, 78.1u,vdd, 98u,vdd)}

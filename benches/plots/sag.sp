@@ -1,7 +1,7 @@
 plot_sag: whole macro through the sag to 1.2 V, waveforms for the datasheet
 .include spice/llano_core.spice
 .include spice/llano_afe.spice
-.include spice/llano_watch.spice
+.include spice/llano_watch_cosim.spice
 .include benches/fixtures.spice
 
 * add bod to the vectors that the sag scenario saves

@@ -7,6 +7,11 @@ plot_wake: whole macro through a power-down exit, waveforms for the datasheet
 * Solve with KLU, as the whole-macro decks do, for the same CPU time saving.
 .options klu
 
+* Count a latch node's charge in the truncation error
+* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
+* node, and at ff a flop then flipped with no clock edge.
+.options chgtol=1e-15
+
 * Repeat the power bench's scenario, whose sources are written in its own deck:
 * ramp to vdd in 10 us, power-down from the start, released at 34 us
 vrail nrail 0 pwl(0 0 10u {vdd})

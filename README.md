@@ -67,10 +67,13 @@ probe; nothing between 2 ms and 0.2 s was run) the POR releases near 1.0 V,
 where the comparator is not yet reliable after enable, and por_n can pulse
 high; that case is on the pending list too.
 
-The sequencer stops the clock of its counter and its bias_ok and ref_ok
-synchronisers with the kit's clock-gate cell while it stays in OFF; its reset
-and pd synchronisers and its state register run on the free clock, so it can
-always leave reset and OFF.
+The sequencer runs every flop from one kit clock-gate cell at its clock pin.
+The gate passes the clock only while some flop would change on the next
+edge: while reset is released, in SETTLE, on a state change, and while a raw
+input differs from its synchroniser's first stage or a synchroniser's two
+stages differ. The request is formed from the inputs and the flops' own
+outputs, so it rises without a clock edge, and the clock stands still in RUN
+and in OFF.
 
 A real-number SystemVerilog model of the whole macro,
 `model/llano_watch_model.sv`, runs from the rail to por_n and bod and holds
@@ -89,8 +92,12 @@ interdigitated with dummies; the bias's four K units sit around its unit
 device; the bias resistors have dummies at both ends; the pair and the
 mirror have guard rings. The core measures 113 by 141 um. Every bench that holds
 the core simulates its extracted netlist (capacitance only); the ladder, the
-POR and the deglitch are simulated from their schematics, and the sequencer
-from its routed kit cells.
+POR and the deglitch are simulated from their schematics. The macro and
+power benches simulate the sequencer as its routed kit cells on transistors.
+The other whole-macro decks (ramp, late reference, outage and the sags)
+simulate its routed gate-level netlist in Icarus inside an XSPICE d_cosim
+instance, with the kit cell on each of its pins on transistors; the design
+notes compare the two views.
 
 ![llano_core layout](doc/llano_core_layout.png)
 
