@@ -657,37 +657,430 @@ longest run (60 minutes for the macro), so the whole-macro decks now have
 Clock gate in the sequencer
 ---------------------------
 
-The counter and the bias_ok and ref_ok synchronisers run from the kit's
-clock-gate cell, which stops their clock only while the state is OFF and
-stays OFF. The reset and pd synchronisers and the state register stay on the
-free clock. The ready synchronisers clear on the edge that enters OFF, so the
-gated flops hold the values that they would load, and the design behaves
-edge for edge like an ungated one with that clear. A wake with ready present
-unmasks 21 edges after leaving OFF instead of 20, and the power bench's wake
-at tt went from 2.35 us to 2.45 us.
+Every flop of llano_seq runs from one kit clock gate,
+sky130_fd_sc_hd__dlclkp_1, whose CLK pin is the sequencer's clk port. Its
+enable, clock_request, is formed from rst_n, the raw inputs and the flops'
+own outputs, so it rises without a clock edge. It is the OR of one term for
+each group of flops, each term being "the next value differs from the
+present value", plus the SETTLE state, and the whole is ANDed with rst_n:
 
-The stock clock-tree synthesis gave each side of the gate two levels of
-clkbuf_8 and delay buffers to balance their latency. The routed sequencer
-alone at tt, clock running in OFF, then drew 5.4 uA against 3.7 uA ungated.
-The flow now builds the tree from clkbuf_1 with no insertion delay, which
-drew 1.2 uA on the same test, and hold is repaired with nine dlygate4sd3_1
-on data paths. Latency balancing with clkbuf_1 drew 1.8 uA with one hold
-buffer. On the power bench at tt the sequencer draws 981 nA in power-down
-with the clock running (2912 nA before) and 0.89 nA with the clock stopped.
+.. list-table::
+   :header-rows: 1
 
-The gate does not lower the CPU time of the whole-macro runs. A probe of the
-routed sequencer alone on transistors (tt, 30 us, clock running, with the
-stimulus held in RUN or in OFF, two runs at a time at different machine
-loads) took 208 s in RUN and 216 s in OFF ungated, and 228 s and 208 s with
-the gate. A second gate that also stops the counter in RUN took 246 s and 214 s,
-with 70 cells against 62, so it was not kept. Its first enable, SETTLE
-alone, locked the sequencer in OFF after the testbench forced a count past
-the last in RUN: the count was never clocked back to zero, and a non-zero
-count keeps the next state OFF. The enable then became SETTLE or a non-zero
-count, which the testbench passed. The edges of the free clock set the time step, whatever
-number of flops they reach. The power bench at tt took 773 s before the gate
-and 932 s after it, run side by side, of which the added clock-stopped
-window is a small part.
+   * - Term
+     - Holds while
+   * - reset_sync != 2'b11
+     - reset is being released
+   * - {pd_sync[0], pd} != pd_sync
+     - pd differs from the first stage, or the two stages differ
+   * - {bias_sync[0], bias_ok} != bias_sync
+     - the same for bias_ok
+   * - {ref_sync[0], ref_ok} != ref_sync
+     - the same for ref_ok
+   * - state == SETTLE
+     - the sequencer settles, also while it waits for ready
+   * - state_next != state, count_next != count
+     - any state change, an unused code or a stray count
+
+An edge that the gate holds back is one that would have changed no flop, so
+the gated sequencer behaves edge for edge like the same logic on a free
+clock. The clock stops in RUN once both ready synchronisers agree with their
+inputs, and in OFF once pd and both ready synchronisers agree. The enumeration
+of the seq bench finds the request low in five cases only, each OFF with pd
+high or RUN with ready and pd low, with every synchroniser on its input.
+
+The third stage gated only the counter and the ready synchronisers in OFF and
+cleared those synchronisers on the edge that entered OFF. With the whole
+sequencer gated, a synchroniser held clear against a high input would keep
+the clock running, so the ready synchronisers now follow their inputs in every
+state. On transistors bias_ok and ref_ok are both low in OFF (4 nV and 16 nV
+at 33.9 us in a rerun of the ff_hot power deck that saved them), so there the
+synchronisers hold zero in OFF as before. A wake with ready already high in
+OFF, which the testbench around the model can make, now unmasks 20 edges after
+leaving OFF instead of 21. The wake on transistors is unchanged: pd falling
+raises the request at once, and the gate's latch, transparent while clk is
+low, passes the next rising edge, which is the one a free clock would sample
+pd on.
+
+Once the clock stopped while rst_n was low, the model's sequencer stayed
+unknown until por_ok first rose, and the macro testbench failed two checks
+("reset: en and mask known after the first clock edge" and "no unknown
+output"). No clock edge ran the flops' reset branch, and the model's por_ok
+started at 0 with no event on it. The model's por_ok now starts unknown and
+falls on its first 5 ns step, as the kit flops' level-sensitive clear acts at
+power-up. The model bench prints the same release_v, first_v, fall_v and
+rise_v as before.
+
+In the third stage the gate stopped only the counter and the ready
+synchronisers in OFF, and a second gate that also stopped the counter in RUN
+was tried for CPU time and not kept. Its first enable, SETTLE alone, locked
+the sequencer in OFF after the testbench forced a count past the last in
+RUN: the count was never clocked back to zero, and a non-zero count keeps the
+next state OFF. The request of today's gate holds while count_next differs
+from count, so a stray count always gets its edge.
+
+The clock tree is built on gated_clk alone (``-clk_nets gated_clk``), so no
+cell sits between the clk pin and the gate: every buffer there would toggle
+in power-down. Three clkbuf_1 drive the 15 flops. The flow printed
+violations = 0 and a worst slack of 0.426 ns at the slow corner and
+0.176 ns at the fast one (``bash flow/run_flow.sh``), and OpenSTA times the
+gate's enable as a clock-gating check with 2.66 ns (slow) and 0.75 ns (fast)
+of hold slack. The routed netlist has 68 cells against 62 before.
+
+Gate latch caught near a clock edge
+-----------------------------------
+
+The latch of dlclkp_1 is transparent while CLK is low, so a request that
+changes between edges cannot cut a pulse short. A raw input that changes
+inside the latch's setup and hold window of a rising edge can leave the latch
+undecided, and the gate then gives a full pulse, no pulse, or a short pulse
+that some flops see and others do not. The window is the sum of the Liberty
+setup_rising and hold_rising of GATE against CLK:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - Window at fast slews, rise and fall
+     - Worst over the slew table
+   * - tt_025C_1v80
+     - 47 ps, 5 ps
+     - 97 ps
+   * - ss_n40C_1v60
+     - 92 ps, 4 ps
+     - 141 ps
+   * - ss_100C_1v60
+     - 94 ps, 8 ps
+     - 244 ps
+   * - ff_n40C_1v95
+     - 26 ps, 4 ps
+     - 114 ps
+   * - ff_100C_1v95
+     - 28 ps, 9 ps
+     - 116 ps
+
+With a window of 0.25 ns and a period of 100 ns, each change of a raw input
+has a chance of 2.5e-3 of landing in it. pd, bias_ok and ref_ok change a few
+times a wake, so a host that wakes the macro 1000 times a second (about 6000
+changes) sees about 15 such events a second, and one that cycles pd as fast
+as the wake allows about 1500. The event is routine, so every outcome must be
+safe, not rare.
+
+Every outcome is safe because of how the request is built. Only the first
+stage of each synchroniser reads a raw input. Every other flop whose next
+value differs from its own (a second stage, the state, the count, the reset
+synchroniser) holds the request through a term of flop outputs alone, which
+does not move near an edge, because flop outputs change just after a rising
+edge, while the latch is closed. When a raw input catches the latch, the only
+flops that would change on that edge are first stages, and each sees what it
+would see on a free clock with the input changing at the edge: it keeps its
+old value, takes the new one, or goes metastable and resolves to either.
+Every other flop has its next value equal to its own, so a full, missing or
+short pulse leaves it as it was. Afterwards the first-stage term or the stage
+term holds the request, both steady well before the next edge, so the next
+edges are whole and the sample runs through the second stage as on a free
+clock. The outcome is the state before the event (OFF, or RUN unchanged), or
+the input seen one edge earlier or later: OFF to SETTLE on pd falling, RUN to
+SETTLE with the mask raised on a ready or pd sample, then OFF one edge later
+on pd. rst_n falling clears every flop whatever the clock does, and rst_n
+rising leaves reset_sync[1] unchanged on a marginal edge because its input,
+reset_sync[0], was clear. The state flops never see a marginal edge while
+their next value differs from their own, so no short pulse can split a legal
+transition into the unused code 01. If 01 arises anyway (an outage that
+leaves the flops at random), state_next differs from it, the clock runs, and
+the next edge decodes it to OFF with the mask raised throughout.
+
+Hold buffers that leak in the kit's model
+-----------------------------------------
+
+The nine dlygate4sd3_1 hold buffers of the third-stage netlist drew 1.42 uA at
+ss_cold with the clock stopped, where the Liberty gives them picowatts: the
+ss model of that cell's 0.42/0.5 hvt pfet has a negative Pclm and Dsub.
+Every cell with a pfet longer than 0.15 um (dlygate4sd2_1, dlygate4sd3_1,
+clkdlybuf4s18, 25 and 50, clkinvlp) is now in the flow's DONT_USE_CELLS, and
+hold is repaired with three buf_2. ``bash flow/hold_leakage.sh`` simulates
+each candidate alone, input low and high, at each Liberty point and at the
+project's corners. Liberty and ngspice agree only roughly for any cell (2 to
+12 times above the Liberty at the cold points, 14 to 650 times below it at
+100 C), and buf_2 stays within that spread and under 0.5 nA everywhere, while
+dlygate4sd3_1 at ss lies two to four decades above its Liberty figure:
+
+.. list-table:: Leakage in nA, input low / input high
+   :header-rows: 1
+
+   * - Point
+     - buf_2, ngspice
+     - buf_2, Liberty
+     - dlygate4sd3_1, ngspice
+     - dlygate4sd3_1, Liberty
+   * - tt, 25 C, 1.80 V
+     - 0.0085 / 0.0071
+     - 0.0031 / 0.0013
+     - 0.0095 / 0.0103
+     - 0.0039 / 0.0008
+   * - ss, -40 C, 1.60 V
+     - 0.0053 / 0.0052
+     - 0.0007 / 0.0004
+     - 14.0 / 14.0
+     - 0.0014 / 0.0011
+   * - ss, 100 C, 1.60 V
+     - 0.0063 / 0.0112
+     - 4.1 / 2.9
+     - 428.6 / 428.6
+     - 4.2 / 2.9
+   * - ff, -40 C, 1.95 V
+     - 0.0156 / 0.0097
+     - 0.0064 / 0.0041
+     - 0.0142 / 0.0141
+     - 0.0139 / 0.0107
+   * - ff, 100 C, 1.95 V
+     - 0.41 / 0.20
+     - 5.6 (average)
+     - 0.23 / 0.10
+     - 6.4 / 4.0
+   * - ss_cold (ss, 0 C, 1.71 V)
+     - 0.0063 / 0.0060
+     -
+     - 157.8 / 157.8
+     -
+   * - ff_hot (ff, 85 C, 1.98 V)
+     - 0.16 / 0.094
+     -
+     - 0.100 / 0.057
+     -
+
+A plain ngspice run stops in BSIM4's parameter check on the ss bin of
+dlygate4sd3_1's pfet, so the script starts ngspice as the benches do. The
+power bench now prints the Liberty leakage sum of the routed cells at the
+nearest Liberty corner (``power.liberty_leak_na``, ``tools/liberty_leakage.py``)
+beside its own figures.
+
+Co-simulated sequencer view
+---------------------------
+
+The ramp, lateref, outage, sag_deep and sag_shallow decks hold the macro as
+``llano_watch_cosim`` (``spice/llano_watch_cosim.spice``), whose sequencer is
+``llano_seq_cosim``. The macro and power decks keep the routed cells on
+transistors. ``make cosim``, part of ``make all``, writes the view from the
+same Yosys JSON of the routed netlist as the transistor view
+(``tools/seq_cosim.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+   * - build/seq/llano_seq_cosim.spice
+     - Subcircuit with the ports of llano_seq: the pin cells on transistors,
+       the bridges, the supply monitor and the d_cosim instance
+   * - build/seq/llano_seq_cosim.v
+     - The rest of the routed netlist as module llano_seq_logic, every cell
+       with its power pins
+   * - build/seq/llano_seq_cosim.vvp
+     - That module compiled by Icarus with the kit's Verilog models
+
+The tool takes as pin cells every cell that an input port drives and the
+cell that drives each output port, found by connectivity. In the routed
+netlist these are the clock gate on clk, a clkdlybuf4s15_1 on each of rst_n,
+pd, bias_ok and ref_ok, and a clkdlybuf4s15_1 driving each of en and mask.
+The gate's GATE input and every other net from the logic into a pin cell
+leave a dac_bridge at 0 or 1 with 100 ps edges and are scaled by v(vccd),
+so they swing to the rail as it ramps or collapses; an unknown leaves at half
+the rail. Every net from a pin cell into the logic passes an adc_bridge that
+compares it with half of v(vccd) (``%vd`` against a node at half the rail),
+with 10 ps of delay. The kit's functional models run with one unit (1 ns) of
+delay in each flop and latch and none in the gates, so the zero-delay clock
+tree cannot race the data. The bench's own clock source, 1 kOhm and clkbuf_2
+stay in front of the clk pin.
+
+An adc_bridge on v(vccd) gives the bit that drives VPWR and VPB of every
+cell of the logic, with its threshold at the flops' retention level below.
+The kit's UDPs hold a state only while VPWR is 1 (their tables have no row
+for VPWR at 0), so every flop and latch goes unknown at the first event with
+the rail under the level and stays unknown after the rail returns, until a
+reset or a clock with known data. The logic's output ``unknown`` is 1 while
+it is powered, rst_n is high at the port, and any of its outputs into the
+pin cells has been unknown for more than 100 ns. It reaches the decks as
+``xdut.xseq.unknown``, and every co-simulated deck fails on it. The
+``cosim_restart`` bench shows the flag at 0 after a reset and after a dip to
+0.7 V for 1 us, and at 1 after an outage to 0 V for 1 us with rst_n held
+high.
+
+Retention level of the kit's flops
+----------------------------------
+
+The retention bench holds a 1 and a 0 in each flop type of the routed
+sequencer (dfrtp_1 and dfstp_1), with the data inputs turned over and the
+clock low, lowers the rail to a level for 5 us, and brings it back. A
+simulation without noise brings every state back even from 0 V, held as
+charge on nodes that nothing drives, so a state counts as lost once the cell
+no longer drives its output to within 2% of its rail during the dip
+(``signoff sim signoff/llano_watch.toml retention --corner CORNER``, about
+18 s of CPU at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Highest dip that lost a state
+     - Lowest dip that kept all four
+   * - tt
+     - 0.35 V
+     - 0.40 V
+   * - ss_cold
+     - 0.50 V
+     - 0.55 V
+   * - ff_hot
+     - 0.15 V
+     - 0.20 V
+
+The corners carry no parameter that a cell's netlist can read, so the view
+uses one level, 0.55 V, the highest of the three (``COSIM_RETAIN`` in
+``mk/cosim.mk``). It errs towards unknowns.
+
+Time reversal in d_cosim
+------------------------
+
+d_cosim cannot step Icarus back. When Icarus gives an output inside a time
+step that has already passed, and the output delay is shorter than that step,
+d_cosim cuts the step short at the output. If the solver then rejects the
+shortened step, its retry ends before the time Icarus has reached, and the
+shim prints ``Error: time reversal ... in Icarus Shim VPI!``, which voids the
+run. This was seen at 8.81 us in the held rail at tt with trapezoidal
+integration, and at 26.07 us in sag_deep at ss_cold with Gear, device bypass
+and the default delay of 1 ns. The co-simulated decks now cap the time step
+at 10 ns (the fourth argument of ``tran``) and give the logic's outputs
+10 ns of delay (``delay=10n`` on the model), so an output never falls more
+than one delay behind the step. The logic's outputs therefore leave 11 ns
+after a clock edge reaches it, against about 1 ns for the routed cells on
+transistors.
+
+The rst_n pin cell at a low rail
+--------------------------------
+
+The first sag_deep run at ss_cold on the co-simulated view failed its
+unknown check at 4.06 us, on the power-up ramp. The clkdlybuf4s15_1 on rst_n
+passed the POR's low por_ok (13 mV) as 69% of the rail from 0.43 V to 0.69 V
+of rail, so the logic, powered from 0.55 V, saw its reset released and held
+unknown flops for 0.7 us, until the cell pulled its output down and the
+reset cleared them. The outage deck at tt failed the same way on the return
+from the 1 us outage. por_ok held por_n low all that time, so nothing left
+the macro. The flag now counts an unknown only while rst_n is high at the
+port, which still fails a restart without a reset (``cosim_restart``) and
+no longer fails the power-up.
+
+Both views of the sequencer compared
+------------------------------------
+
+``make views`` runs the outage scenario and a rail held at 1.0 V at tt on
+both views (benches outage and outage_routed, held_rail and
+held_rail_routed, which share benches/outage.spice and
+benches/held_rail.spice) and prints their figures side by side with
+``tools/views.py``. The held rail ramps in 10 us to the level and holds it
+for 60 us; a plain ramp and hold does not release the POR in that time, so
+the deck starts the POR's capacitor (``xdut.xafe.xpor.ramp``) at the held
+rail with ``.ic``, as the slowest ramps leave it. The run with the gated
+sequencer and the latch decks' charge tolerance gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Co-simulated
+     - Routed cells on transistors
+   * - outage: errors; por_n/vdd released after both outages
+     - 0; 0.9994, 0.9994
+     - 0; 0.9994, 0.9994
+   * - outage: highest por_n/vdd while held, 1 us and 8 us outages
+     - 1.6e-5, 2.4e-5
+     - 6.0e-6, 1.6e-5
+   * - outage: lowest por_ok/vdd, 1 us and 8 us outages
+     - -2.9e-6, -6.9e-6
+     - 1.3e-7, -4.0e-6
+   * - held rail at 1.0 V: por_ok release
+     - 8.167 us
+     - 8.170 us
+   * - held rail at 1.0 V: en rises, mask falls
+     - 8.845 us, 12.92 us
+     - 8.851 us, 12.91 us
+   * - held rail at 1.0 V: highest por_n and lowest bod over the rail
+     - 1.006, -0.007
+     - 1.006, -0.006
+   * - held rail at 1.0 V: errors
+     - 2
+     - 2
+
+The views agree within 6 ns on every edge, and the co-simulated view raised
+no unknown output. Both views release por_n on the 1.0 V rail, because the
+headroom condition that is to keep the sequencer in SETTLE below a trusted
+rail is not in the design yet (slow_ramp on the pending list). An earlier
+run on the third-stage netlist, before the gate, agreed as closely.
+
+Device bypass in the co-simulated decks
+---------------------------------------
+
+The co-simulated decks run with ``.options bypass=1``, which cuts their CPU
+by about a third (sag_deep at tt on the earlier netlist: 196 s against
+283 s). It moves the rail at which por_n rises on the sag return by one
+100 ns clock period, 2.0 mV at the return's 20 mV/us (sag_deep 1.6739 V with
+bypass against 1.6719 V without it and on the routed cells), because por_n
+rises when the mask falls at a clock edge. No row reads that figure, and the
+ramp's margin moved by 0.27 mV. The transistor view keeps bypass off, because
+there it delayed the release at ss_cold (attempt 1 of the CPU notes).
+
+A flop flipped with no clock edge at ff
+---------------------------------------
+
+After the whole sequencer was gated, ``make crossings`` gave a wake of
+5.95 us at ff, 0 C, 1.98 V (power bench). Saving the sequencer's nets showed
+pd_sync_1 falling from 1.98 V to 0.25 V in one accepted 0.15 ns step at
+34.1004 us, 0.6 ns before its gated clock rose, with its D input high, and
+taking its old value again on the edge. The state flop read pd low on that
+edge, so en rose, fell on the next edge and rose again, and a second flip of
+the ready synchronisers restarted the count. The same flip at ff_hot had made
+the power bench's wake one edge short (2.350 us against 2.446 us at tt). A
+latch node that nothing drives cannot move before its clock, so this is the
+solver: the default charge tolerance, chgtol = 10 fC, is larger than the
+charge on a kit latch's storage node, so the truncation error test did not
+see the node flip and kept a step in which Newton had settled the latch in
+its other state.
+
+Each fix was tried on the power deck to 42 us at ff, 0 C (one run each, two
+or three at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option, with KLU and Gear
+     - Newton iterations
+     - Wake
+   * - none
+     - 135520
+     - flip, 5.95 us
+   * - step at most 10 ns
+     - 135415
+     - flip
+   * - step at most 20 ns
+     - 148593
+     - no flip
+   * - reltol = 1e-4
+     - 195734
+     - no flip, 2.449 us
+   * - trtol = 1
+     - 167382
+     - no flip, 2.449 us
+   * - chgtol = 1e-15
+     - 150726
+     - no flip, 2.449 us
+   * - chgtol = 1e-16
+     - 207381
+     - no flip, 2.449 us
+
+A step limit only moves the flip, as in "Sequencer flops flipped by the
+integration method". Every deck that holds a kit latch or flop on
+transistors (macro, power, and the co-simulated decks, whose clock gate is on
+transistors) now sets chgtol = 1e-15, the cheapest of the fixes, at about 11%
+more iterations. ``make crossings`` then gave 2.449 us at ff, 0 C.
 
 Real-number model against the transistors
 -----------------------------------------
@@ -739,10 +1132,14 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench once at the five
-crossings of the corner ranges (extracted core, the other blocks from their
-schematics, nominal sample; 58 minutes with two jobs, outside CI). Every row
-that those benches hold was met, and no block stopped working, so no case
-was added as a row.
+crossings of the corner ranges, all in one run after the sequencer's clock
+gate and the charge tolerance of the latch decks (extracted core, the
+ladder, POR and deglitch from their schematics, the sequencer's routed cells
+on transistors, nominal sample; 4 jobs, outside CI). Every row that those
+benches hold was met, and no block stopped working, so no case was added as
+a row. The first run of the same target with the gated sequencer missed the
+wake at ff, 0 C (5.95 us), which "A flop flipped with no clock edge at ff"
+explains; the table is the second run's.
 
 .. list-table::
    :header-rows: 1
@@ -755,6 +1152,7 @@ was added as a row.
      - POR release, re-arm
      - Wake
      - Current, enabled and power-down
+     - Sequencer in power-down, clock running
      - Offset, rail
    * - ss, 85 C, 1.71 V, passives high
      - 1.6195 V
@@ -762,8 +1160,9 @@ was added as a row.
      - 0.68 us
      - 0.27 us
      - 1.249 V, 1.087 V
-     - 2.45 us
+     - 2.44 us
      - 6.65 uA, 23.6 nA
+     - 63 nA
      - 0.94 mV
    * - ff, 0 C, 1.98 V, passives low
      - 1.6198 V
@@ -771,8 +1170,9 @@ was added as a row.
      - 0.49 us
      - 0.21 us
      - 1.465 V, 1.229 V
-     - 1.25 us
+     - 2.45 us
      - 9.08 uA, 13.6 nA
+     - 83 nA
      - 1.68 mV
    * - ff, 85 C, 1.71 V, passives low
      - 1.6200 V
@@ -782,6 +1182,7 @@ was added as a row.
      - 1.170 V, 1.048 V
      - 2.44 us
      - 8.80 uA, 21.2 nA
+     - 78 nA
      - 1.60 mV
    * - ss, 0 C, 1.71 V, passives low
      - 1.6199 V
@@ -791,22 +1192,22 @@ was added as a row.
      - 1.496 V, 1.071 V
      - 2.44 us
      - 8.27 uA, 11.4 nA
+     - 60 nA
      - 1.16 mV
    * - ff, 85 C, 1.98 V, passives high
      - 1.6199 V
      - 30.0 mV
-     - 0.69 us
+     - 0.70 us
      - 0.24 us
-     - 1.204 V, 1.072 V
+     - 1.204 V, 1.073 V
      - 2.45 us
      - 7.25 uA, 33.3 nA
+     - 103 nA
      - 1.88 mV
 
-The POR column comes from the por bench run again at each crossing after
-Mfast was added (see the outage note below); the other columns are the first
-run's. The power-down currents are the power bench's window, with the POR's
-charging tail. The sequencer's power-down current with the clock running
-was 2.9 to 4.3 uA.
+The power-down currents are the power bench's window, with the POR's
+charging tail. An earlier table of this note mixed runs, and its wake of
+1.25 us at ff, 0 C was shorter than the 20-cycle settle count.
 
 Outage at ss_cold after the lockout
 -----------------------------------

@@ -210,13 +210,14 @@ specification. Only a run that ends in `SIGNOFF PASS` is signed off;
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds everything and runs the whole macro at typical, printing its trip points, bod delay, wake-up time and currents |
+| `make sim` | Builds everything and runs the macro, power, ramp, trip and step benches at typical side by side, one core each, printing each bench as it ends and then the trip points, bod delay, wake-up time and currents; it takes about as long as the macro bench |
 | `make test` | Builds everything from source, runs the unit tests and the sequencer testbench, then `signoff run` on `signoff/llano_core.toml` (the drawn core) and on `signoff/llano_watch.toml` (the macro) |
 | `make layout` | Draws the core in Magic (`build/layout/llano_core.mag`); `make layout-png` plots it |
 | `make op` | Operating points of the core's saturated devices at the three corners and at a 1.55 V rail at ss_cold, schematic and extracted side by side |
 | `make ipd` | Power-down current of each block and each supply pin at the three corners |
 | `make crossings` | Each block's shortest bench once at the crossings of the corner ranges, outside CI |
 | `make model` | The model bench at the three corners: block runs, the model's parameters, and its trips and POR margin against the transistors |
+| `make views` | The outage and a rail held at 1.0 V at typical on both views of the sequencer (routed cells on transistors, and the co-simulated gate-level netlist), figures side by side |
 | `make por-rates` | The POR alone at the three corners: its re-arm rail for falls of 1 to 1000 mV/us, three short droops and three outages to 0 V |
 | `make plots` | The datasheet's plots in `doc/`: the trip points of the 30 mismatch samples at each corner, a sag and a wake of the whole macro at tt, and the front end's supply current against the rail, enabled and in power-down |
 
@@ -243,7 +244,7 @@ edges. The design notes give each run's time.
 | `model/` | The real-number model of the macro and the model bench's testbench |
 | `flow/`, `mk/` | The sequencer's place-and-route configuration and script, and the make rules that turn its routed netlist into kit cells |
 | `benches/` | ngspice decks of every row, and the bench fixtures |
-| `tools/` | The operating-point tool, the sequencer's netlist writer, the model bench, the datasheet plots, the layout plot and the summary script |
+| `tools/` | The operating-point tool, the sequencer's netlist writers (transistor and co-simulated views), the model bench, the Liberty leakage sum, the views comparison, the datasheet plots, the layout plot and the summary script |
 | `tests/` | The sequencer testbench and the macro testbench around the model, the test cases of the tools, and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `doc/` | The datasheet, the design review, the design notes and the plots |
