@@ -5,8 +5,8 @@
 .options klu
 
 * Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node, and at ff a flop then flipped with no clock edge.
+* The default chgtol of 10 fC exceeds the charge on the storage node of the
+* clock gate's latch, which is on transistors in this view.
 .options chgtol=1e-15
 
 * rail ramps to vhold in 10 us and holds for 60 us

@@ -8,10 +8,11 @@ macro: power-up, sag, recovery, power-down and wakes near the trip
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
-* Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node, and at ff a flop then flipped with no clock edge.
-.options chgtol=1e-15
+* Tighten the tolerance for the routed flops on transistors
+* At the default reltol a flop of the sequencer flipped with no clock edge
+* (ff, 0 C: wake 5.95 us), and chgtol = 1e-15 only moved the flip (ss_cold:
+* the settle count restarted and the release missed 26 us).
+.options reltol=1e-4
 
 * rail, sequencer supply and bench supply share one waveform
 .param vsag = 1.55

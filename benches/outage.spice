@@ -7,8 +7,8 @@
 .options klu
 
 * Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node, and at ff a flop then flipped with no clock edge.
+* The default chgtol of 10 fC exceeds the charge on the storage node of the
+* clock gate's latch, which is on transistors in this view.
 .options chgtol=1e-15
 
 * outages at 30 us (1 us) and 60 us (8 us), each back on a 10 us ramp

@@ -4,8 +4,8 @@
 .options klu
 
 * Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node, and at ff a flop then flipped with no clock edge.
+* The default chgtol of 10 fC exceeds the charge on the storage node of the
+* clock gate's latch, which is on transistors in this view.
 .options chgtol=1e-15
 
 * Bypass settled devices: with the flops in Icarus only the clock chain moves

@@ -494,9 +494,9 @@ Crossings
 ---------
 
 Each block's shortest bench also ran once at the crossings of the corner
-ranges (``make crossings``, extracted core, nominal sample, outside CI),
-before the sequencer's clock gate. Every row that those benches hold was
-met. The POR column was run again after the POR's last change.
+ranges (``make crossings``, extracted core, the sequencer's routed cells on
+transistors, nominal sample, outside CI), in one run with the clock-gated
+sequencer. Every row that those benches hold was met.
 
 .. list-table::
    :header-rows: 1
@@ -513,14 +513,14 @@ met. The POR column was run again after the POR's last change.
      - 29.9 mV
      - 0.68 us
      - 1.249 V, 1.087 V
-     - 2.45 us
+     - 2.44 us
      - 6.65 uA, 23.6 nA
    * - ff, 0 C, 1.98 V, passives low
      - 1.6198 V
      - 29.5 mV
      - 0.49 us
      - 1.465 V, 1.229 V
-     - 1.25 us
+     - 2.45 us
      - 9.08 uA, 13.6 nA
    * - ff, 85 C, 1.71 V, passives low
      - 1.6200 V
@@ -539,8 +539,8 @@ met. The POR column was run again after the POR's last change.
    * - ff, 85 C, 1.98 V, passives high
      - 1.6199 V
      - 30.0 mV
-     - 0.69 us
-     - 1.204 V, 1.072 V
+     - 0.70 us
+     - 1.204 V, 1.073 V
      - 2.45 us
      - 7.25 uA, 33.3 nA
 

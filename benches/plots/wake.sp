@@ -7,10 +7,11 @@ plot_wake: whole macro through a power-down exit, waveforms for the datasheet
 * Solve with KLU, as the whole-macro decks do, for the same CPU time saving.
 .options klu
 
-* Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node, and at ff a flop then flipped with no clock edge.
-.options chgtol=1e-15
+* Tighten the tolerance for the routed flops on transistors
+* At the default reltol a flop of the sequencer flipped with no clock edge
+* (ff, 0 C: wake 5.95 us), and chgtol = 1e-15 only moved the flip (ss_cold:
+* the settle count restarted and the release missed 26 us).
+.options reltol=1e-4
 
 * Repeat the power bench's scenario, whose sources are written in its own deck:
 * ramp to vdd in 10 us, power-down from the start, released at 34 us

@@ -27,6 +27,11 @@ errors = 1
 """
 
 
+def run_views(folder, *pairs):
+    return subprocess.run([sys.executable, str(TOOLS / "views.py"), str(folder), *pairs],
+                          capture_output=True, text=True)
+
+
 def write(folder, bench, text):
     log = folder / "spec" / bench / "tt" / "run.log"
     log.parent.mkdir(parents=True)
@@ -45,8 +50,7 @@ def test_side_by_side(tmp_path):
     print("views: both views side by side")
     write(tmp_path, "outage", COSIM)
     write(tmp_path, "outage_routed", ROUTED)
-    done = subprocess.run([sys.executable, str(TOOLS / "views.py"), str(tmp_path), "outage:outage_routed"],
-                          capture_output=True, text=True)
+    done = run_views(tmp_path, "outage:outage_routed")
     assert done.returncode == 0, done.stderr
     rows = {line.split()[0]: line for line in done.stdout.splitlines() if line and not line.startswith(("views", "figure"))}
     assert rows["held"].split() == ["held", "6.462e-06", "1.273e-05", "2.5e-06", "3.5e-06"]
@@ -59,20 +63,18 @@ def test_unfinished_run_fails(tmp_path):
     print("views: a log without its errors figure")
     write(tmp_path, "outage", COSIM.replace("errors = 0\n", ""))
     write(tmp_path, "outage_routed", ROUTED)
-    done = subprocess.run([sys.executable, str(TOOLS / "views.py"), str(tmp_path), "outage:outage_routed"],
-                          capture_output=True, text=True)
+    done = run_views(tmp_path, "outage:outage_routed")
     assert done.returncode != 0 and "no errors figure" in done.stderr
 
 
 def test_missing_log_fails(tmp_path):
     print("views: a missing run")
     write(tmp_path, "outage", COSIM)
-    done = subprocess.run([sys.executable, str(TOOLS / "views.py"), str(tmp_path), "outage:outage_routed"],
-                          capture_output=True, text=True)
+    done = run_views(tmp_path, "outage:outage_routed")
     assert done.returncode != 0 and "cannot read" in done.stderr
 
 
 def test_garbled_pair_fails(tmp_path):
     print("views: a bench named without its pair")
-    done = subprocess.run([sys.executable, str(TOOLS / "views.py"), str(tmp_path), "outage"], capture_output=True, text=True)
+    done = run_views(tmp_path, "outage")
     assert done.returncode != 0 and "not a pair" in done.stderr
