@@ -45,7 +45,8 @@ filters rail_ok and ref_ok for about 120 ns and forms the outputs. A
 reference-free POR (an RC ramp into a Schmitt trigger) holds the sequencer in
 reset until the rail can carry logic. The sequencer enables the bias, waits
 for bias_ok and ref_ok, counts 20 cycles of the 10 MHz clock and then drops
-the mask.
+the mask. A clock gate at its clock pin passes the clock only while one of
+its flops would change, so the clock stands still in RUN and in power-down.
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +127,15 @@ The corners are tt (1.80 V, 27 C), ss_cold (slow devices and high passives,
 Characteristics
 ---------------
 
-Every figure below comes from the run of ``make test`` of 2026-12-26 (the
-working checkout of commit 461f54a, ``signoff run`` on both configurations,
-which ended in SIGNOFF PASS). The Run column names the netlist: "extracted
-core" means the drawn bias and comparator core from its extraction
-(capacitance only) with the ladder, POR and deglitch from their schematics;
-"whole macro" adds the sequencer's routed kit cells on transistors; "model"
-is the real-number model fitted at that corner. The row names in parentheses
+Every figure below comes from the clean-clone CI run of commit 9d02040 of
+2026-12-26 (``make test``, ``signoff run`` on both configurations, which
+ended in SIGNOFF PASS). The Run column names the netlist: "extracted core"
+means the drawn bias and comparator core from its extraction (capacitance
+only) with the ladder, POR and deglitch from their schematics; "whole macro"
+adds the sequencer's routed kit cells on transistors; "whole macro,
+co-simulated" adds the sequencer's routed gate-level netlist in Icarus,
+with the kit cell on each of its pins on transistors; "model" is the
+real-number model fitted at that corner. The row names in parentheses
 are the sign-off rows; the limits are the specification's, except for the
 rows pd_sequencer_stopped, pd_settled, op_saturation, por_reset, failsafe,
 sag_deep, sag_shallow, outage and late_reference, which are the project's
@@ -198,9 +201,9 @@ own.
    * - First por_n rise less the rising trip, 10 us ramp (por_ramp)
      - at least 0 mV
      - 149 mV
-     - 59 mV
+     - 58 mV
      - 330 mV
-     - whole macro
+     - whole macro, co-simulated
    * - The same on a 1 ms ramp (por_ramp_model)
      - at least 0 mV
      - 0.28 mV
@@ -239,15 +242,15 @@ own.
      - whole macro, clock stopped
    * - Sequencer current, power-down, clock running (pd_sequencer)
      - reported
-     - 981 nA
-     - 2335 nA
-     - 1427 nA
+     - 68.5 nA
+     - 59.8 nA
+     - 100.7 nA
      - whole macro
    * - Sequencer current, power-down, clock stopped (pd_sequencer_stopped)
      - reported
-     - 0.89 nA
-     - 1421 nA
-     - 8.6 nA
+     - 0.92 nA
+     - 0.75 nA
+     - 8.9 nA
      - whole macro
    * - Comparator offset referred to the rail, sigma of 30 samples (offset, stretch)
      - at most 3 mV
@@ -290,19 +293,19 @@ own.
      - 0, 0
      - 0, 0
      - 0, 0
-     - whole macro
+     - whole macro, co-simulated
    * - Failed checks: outages to 0 V (outage)
      - 0
      - 0
      - 0
      - 0
-     - whole macro
+     - whole macro, co-simulated
    * - Failed checks: late reference at vdd, 1.50 V, 1.635 V (late_reference)
      - 0
      - 0, 0, 0
      - 0, 0, 0
      - 0, 0, 0
-     - whole macro
+     - whole macro, co-simulated
    * - Failed checks: failsafe (failsafe)
      - 0
      - 0
@@ -317,13 +320,13 @@ own.
      - POR, schematic
    * - Failed checks: sequencer testbench and macro testbench around the model (seq_bench)
      - 0
-     - 0 of 163
+     - 0 of 351
      -
      -
      - RTL and model, Icarus
    * - Sequencer flow: violations; worst slack at the slow and fast corners, 5% derate
      - 0; at least 0 ns
-     - 0; 0.653 ns, 0.176 ns
+     - 0; 0.426 ns, 0.176 ns
      -
      -
      - routed netlist, OpenSTA
@@ -332,9 +335,11 @@ Curves
 ------
 
 The plots are made by ``make plots`` (``tools/datasheet_plots.py``) from
-one run of that target on commit 461f54a, which has the sequencer's clock
-gate (2026-12-26; trip bench with 30 samples at each corner, whole macro at
-tt, front end at each corner).
+one run of that target on commit 461f54a (2026-12-26; trip bench with 30
+samples at each corner, whole macro at tt, front end at each corner), whose
+sequencer gated only its counter and ready synchronisers in OFF. They were
+not made again with the sequencer gated at its clock pin; the wake of that
+run (2.45 us at tt) is the wake of the sign-off run above.
 
 .. image:: plot_trip.png
 
@@ -457,11 +462,11 @@ sequencer in RUN, and por_n then follows the comparator alone.
 Sequencer power-down current
 ----------------------------
 
-The sequencer runs from vccd. In power-down its clock gate stops the
-counter and the ready synchronisers, but the reset and pd synchronisers, the
-state register and the clock tree still toggle while the clock runs. The
-power bench gives its current both ways (sign-off run of the results, routed
-cells on transistors):
+The sequencer runs from vccd. Its clock gate at the clock pin stops every flop
+in power-down and in RUN, so with the bench clock running only the gate's own
+clock input toggles. The power bench gives the current both ways, beside the
+Liberty leakage sum of the routed cells at the nearest Liberty corner
+(clean-clone CI run of commit 9d02040, routed cells on transistors):
 
 .. list-table::
    :header-rows: 1
@@ -471,24 +476,30 @@ cells on transistors):
      - ss_cold
      - ff_hot
    * - Power-down, clock running (power.iseq_pd_na)
-     - 981 nA
-     - 2335 nA
-     - 1427 nA
+     - 68.5 nA
+     - 59.8 nA
+     - 100.7 nA
    * - Power-down, clock stopped (power.iseq_pd_stopped_na)
-     - 0.89 nA
-     - 1421 nA
-     - 8.6 nA
+     - 0.92 nA
+     - 0.75 nA
+     - 8.9 nA
+   * - Liberty leakage sum of the 68 cells (power.liberty_leak_na)
+     - 0.20 nA
+     - 0.093 nA
+     - 512 nA
+   * - Liberty file
+     - tt_025C_1v80
+     - ss_n40C_1v76
+     - ff_100C_1v95
 
-The clock-stopped figure at ss_cold is the kit's model, not the circuit.
-A probe of the earlier netlist, each cell on its own sense of vccd, found
-157.8 nA in its one dlygate4sd3_1 hold buffer and under 0.03 nA in every
-other cell, because the ss model of that cell's 0.42/0.5 hvt pfet has a
-negative Pclm and Dsub (design notes, "Power-down current read a charging
-tail"). The routed netlist now has nine such buffers, and nine times
-158 nA is the 1.42 uA above; the cells were not probed one by one again.
-
-Stop the clock in power-down to save the clock power. The macro's analog
-power-down current does not depend on it.
+The Liberty sum is a cross-check, not a target: its files lie at -40 C for
+ss_cold and at 100 C for ff_hot, and the kit's Liberty and ngspice models
+agree only roughly on leakage (design notes, "Hold buffers that leak in the
+kit's model"). Hold is repaired with buf_2, because the kit's ss model of
+dlygate4sd3_1 drew 158 nA at ss_cold in ngspice against picowatts in its
+Liberty. The clock-running target is under 200 nA at ff_hot. You can also
+stop the clock in power-down; the macro's analog power-down current does not
+depend on it.
 
 Crossings
 ---------

@@ -654,6 +654,135 @@ macro took 2633, 2086 and 2827 s, and the late-reference runs 806 to
 longest run (60 minutes for the macro), so the whole-macro decks now have
 90 minutes, ramp and power 60 and lateref 45. No figure depends on them.
 
+CPU with the gated sequencer and the co-simulated view
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stopping the sequencer's clock in RUN and OFF removes its internal edges, but
+the bench's clock still sets the time step. A probe of the power deck in
+power-down at tt (20 us, ``rusage``) took 527 time points a simulated
+microsecond (53 a clock period, 4.3 Newton iterations each) with the gated
+sequencer, 322 with the sequencer's clk pin grounded and the bench's clock
+source, 1 kOhm and clkbuf_2 still switching, and 22 with the clock source held
+at 0 V. Each iteration evaluates every device of the macro (about 3 ms), so
+the bench's clock buffer alone costs about 4.3 s of CPU a simulated
+microsecond on the transistor view. The co-simulated view takes all but the seven pin cells of the sequencer's
+832 transistors out of that sum.
+
+The table gives each whole-macro bench's CPU per simulated microsecond at
+tt, one run each on this session's machine, before (third-stage sequencer,
+routed cells on transistors) and after (gated sequencer; co-simulated view
+where the deck uses it). The runs shared the machine with four to seven
+other ngspice runs, so each figure may read up to 15% high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (simulated us)
+     - Before
+     - After
+     - View after
+     - Ratio
+   * - macro (110)
+     - 11.5 s/us (1266 s)
+     - 8.2 s/us (903 s)
+     - routed cells
+     - 1.4
+   * - power (64)
+     - 8.1 s/us (518 s)
+     - 6.5 s/us (415 s)
+     - routed cells
+     - 1.25
+   * - ramp (59)
+     - 11.3 s/us (669 s)
+     - 1.9 s/us (115 s)
+     - co-simulated
+     - 5.8
+   * - lateref, a run (42)
+     - 11.1 s/us (468 s)
+     - 2.1 s/us (90 s)
+     - co-simulated
+     - 5.2
+   * - outage (98)
+     - 9.9 s/us (967 s)
+     - 1.5 s/us (149 s)
+     - co-simulated
+     - 6.5
+   * - sag_deep (112)
+     - 8.6 s/us (968 s)
+     - 1.8 s/us (202 s)
+     - co-simulated
+     - 4.8
+   * - sag_shallow (72)
+     - 12.1 s/us (870 s)
+     - 1.9 s/us (135 s)
+     - co-simulated
+     - 6.4
+
+The "after" figures of macro and power come from the gated sequencer before
+the latch decks' charge tolerance, which adds about 11% of Newton iterations
+(see "A flop flipped with no clock edge at ff"). Those of ramp, lateref,
+sag_deep and sag_shallow come from the co-simulated view of the third-stage
+netlist, whose clk pin cell was a clkbuf_1 rather than the gate; the outage
+figure comes from the gated netlist.
+
+The first clean-clone run of ``.ci/run`` with the gated sequencer and the
+co-simulated view (commit c1fdda5, 8 cores, empty HOME, chgtol = 1e-15 in
+every latch deck) took 28 min 21 s of wall time and 11,722 core-seconds
+(user and system). It failed one row (function at ss_cold, see "A flop
+flipped with no clock edge at ff"). The second, on commit 9d02040, with the
+macro and power decks at reltol = 1e-4, passed both configurations in
+32 min 48 s and 12,650 core-seconds. Each run's wall time, from its run
+folder's files, with every core busy (first run / second run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - macro
+     - 1480 / 1750 s
+     - 1539 / 1797 s
+     - 1380 / 1745 s
+   * - power
+     - 700 / 756 s
+     - 696 / 691 s
+     - 759 / 733 s
+   * - sag_deep
+     - 305 / 291 s
+     - 288 / 263 s
+     - 341 / 310 s
+   * - outage
+     - 249 / 239 s
+     - 232 / 223 s
+     - 253 / 252 s
+   * - sag_shallow
+     - 195 / 192 s
+     - 183 / 178 s
+     - 214 / 249 s
+   * - ramp
+     - 156 / 191 s
+     - 167 / 184 s
+     - 167 / 182 s
+   * - lateref, vdd, 1.50 V, 1.635 V
+     - 113, 104, 106 / 140, 140, 144 s
+     - 107, 99, 106 / 139, 113, 109 s
+     - 123, 110, 116 / 122, 113, 117 s
+   * - trip, 93 runs
+     - 774 / 915 s in all
+     -
+     -
+
+In the second run the 21 co-simulated runs took 3,891 s, 185 s a run on
+average against the aim of 100 s, the power runs 11.5 to 12.6 minutes, over
+the 10 minutes that a run other than the macro may take, and the macro
+(reltol = 1e-4) up to 1797 s of the run's 1968 s, which sets the wall time. The
+clean-clone run of commit 7dcb202 took 100 minutes on an earlier machine;
+the table above, not that figure, compares the two designs. CI misses its
+30-minute aim and its 12,000 core-seconds, and ci_time stays on the pending
+list with these figures.
+
 Clock gate in the sequencer
 ---------------------------
 
@@ -1077,10 +1206,25 @@ or three at a time):
      - no flip, 2.449 us
 
 A step limit only moves the flip, as in "Sequencer flops flipped by the
-integration method". Every deck that holds a kit latch or flop on
-transistors (macro, power, and the co-simulated decks, whose clock gate is on
-transistors) now sets chgtol = 1e-15, the cheapest of the fixes, at about 11%
-more iterations. ``make crossings`` then gave 2.449 us at ff, 0 C.
+integration method". chgtol = 1e-15, the cheapest, went into every deck that
+holds a kit latch on transistors, and ``make crossings`` then gave 2.449 us
+at ff, 0 C, but the first clean-clone CI run with it failed the macro bench
+at ss_cold (function, 2 failed checks): por_n was released at 27.4 us
+instead of by 26 us. Saving the sequencer's nets over the first 30 us at
+ss_cold showed count_4 falling at 24.000 us, before the edge, which
+restarted the settle count (por_n at 27.40 us). At the default chgtol the
+same 30 us released por_n at 21.60 us, but count_0 still fell and rose
+within one edge at 19.50, 19.80 and 20.90 us, so the count took 22 edges
+instead of 20. chgtol only moves the flips, as the step limit did.
+
+The macro and power decks, which hold the routed flops on transistors, now
+run at reltol = 1e-4, which removed the flip at ff, 0 C above. At
+reltol = 1e-4 the same 30 us at ss_cold counted 20 clean edges and released
+por_n at 21.40 us. The
+co-simulated decks keep chgtol = 1e-15 for the clock gate's latch, their only
+latch on transistors, with which they passed at every corner in that CI run;
+so do the routed variants of the views decks (outage_routed and
+held_rail_routed), which share their scenario files.
 
 Real-number model against the transistors
 -----------------------------------------

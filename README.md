@@ -116,14 +116,14 @@ notes compare the two views.
 
 ## Results
 
-The sign-off figures below come from one run of `make test` in the working
-checkout of commit 461f54a, the first with the model and the clock-gated
-sequencer (2026-12-26, 8 cores, `signoff run` on both configurations).
-Since then the model bench prints one more figure (model.ref_mv_per_kohm),
-the plot script and its tests were added, and the documents changed. Every bench that
-holds the core simulates its extracted netlist; the ladder, POR and
-deglitch come from their schematics and the sequencer from its routed kit
-cells. The mismatch figures come from 30 fixed-seed samples at each corner.
+The sign-off figures below come from one clean-clone run of `.ci/run` on
+commit 9d02040, with an empty HOME on 8 cores (2026-12-26), which ran
+`make test` and ended in SIGNOFF PASS for both configurations. Every bench
+that holds the core simulates its extracted netlist; the ladder, POR and
+deglitch come from their schematics. The macro and power benches simulate
+the sequencer's routed kit cells on transistors, and the ramp, late
+reference, outage and sag benches its co-simulated gate-level netlist. The
+mismatch figures come from 30 fixed-seed samples at each corner.
 The model column comes from the model bench of the same run, which fits
 the real-number model to block runs at each corner. The limits are the
 specification's, and rows marked "own" are the project's.
@@ -135,18 +135,18 @@ specification's, and rows marked "own" are the project's.
 | trip_fall: mean and sigma of 30 samples | mean +-3 sigma within 1.590 to 1.650 V | 1.6190 V, 2.8 mV | 1.6193 V, 2.7 mV | 1.6194 V, 2.8 mV | |
 | hysteresis, nominal | 20 to 40 mV | 29.8 mV | 30.0 mV | 29.2 mV | 27.5 / 27.5 / 27.4 mV |
 | bod_delay: 1.70 to 1.55 V step | at most 1 us | 0.57 us | 0.66 us | 0.52 us | |
-| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 149 mV | 59 mV | 330 mV | |
+| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 149 mV | 58 mV | 330 mV | |
 | por_ramp_model: the same on a 1 ms ramp | at least 0 mV | | | | 0.28 / 0.31 / 0.26 mV |
 | model_trip: model's falling trip against the transistors' | at most 5 mV | | | | 1.21 / 1.32 / 0.93 mV |
 | wake: pd falling to a valid bod | at most 5 us | 2.45 us | 2.44 us | 2.45 us | |
 | supply_current: analog, enabled | at most 20 uA (tt) | 7.40 uA | 6.13 uA | 9.68 uA | |
 | pd_current: analog, power-down, 16 to 24 us after the ramp | at most 200 nA (ff_hot) | 16.8 nA | 18.8 nA | 22.6 nA | |
-| pd_sequencer: sequencer in power-down, clock running | reported | 981 nA | 2335 nA | 1427 nA | |
-| pd_sequencer_stopped (own): the same, clock stopped | reported | 0.89 nA | 1421 nA | 8.6 nA | |
+| pd_sequencer: sequencer in power-down, clock running | reported | 68.5 nA | 59.8 nA | 100.7 nA | |
+| pd_sequencer_stopped (own): the same, clock stopped | reported | 0.92 nA | 0.75 nA | 8.9 nA | |
 | offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | |
 | bias_startup: settling after a ramp and after enable | at most 2 us | 0.23 us | 0.26 us | 0.22 us | |
-| seq_bench: failed checks of the sequencer testbench and the macro testbench around the model | 0 | 0 of 163 | | | |
-| flow: violations; worst slack, slow and fast corners, 5% derate | 0; at least 0 ns | 0; 0.653 ns, 0.176 ns | | | |
+| seq_bench: failed checks of the sequencer testbench and the macro testbench around the model | 0 | 0 of 351 | | | |
+| flow: violations; worst slack, slow and fast corners, 5% derate | 0; at least 0 ns | 0; 0.426 ns, 0.176 ns | | | |
 | pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.37 nA | 1.40 nA | 9.43 nA | |
 | por_reset (own): failed checks; release on a 1 ms ramp; re-arm on a 10 mV/us fall | 0; release above 1.1 V; re-arm from 1.0 V to 0.1 V under release | 0; 1.401 V; 1.184 V | 0; 1.514 V; 1.075 V | 0; 1.182 V; 1.047 V | |
 | failsafe (own): rail_ok with the bias forced off and on a slow ramp from 0.8 V | 0 | 0 | 0 | 0 | |
@@ -155,13 +155,16 @@ specification's, and rows marked "own" are the project's.
 | outage (own): failed checks after 1 us and 8 us outages to 0 V | 0 | 0 | 0 | 0 | |
 | op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 345 mV | 455 mV | 181 mV | |
 
-The sequencer's clock-stopped current at ss_cold is the kit model's: the
-one dlygate4sd3_1 hold buffer of the earlier netlist drew 158 nA at ss
-(design notes, "Power-down current read a charging tail"), and the routed
-netlist now has nine. The same run
+The sequencer's hold buffers are buf_2, whose simulated leakage agrees with
+its Liberty figure as closely as any cell's; the dlygate4sd3_1 of the third
+stage drew 158 nA each at ss_cold in the kit's model (design notes, "Hold
+buffers that leak in the kit's model"). The power bench also prints the
+Liberty leakage sum of the routed cells (0.20, 0.093 and 512 nA at the
+nearest Liberty corners), which the datasheet sets beside these figures.
+The same run
 signed off the drawn core alone (`signoff/llano_core.toml`): zero DRC
 errors in Magic's and the kit's KLayout rules, an LVS match of 70 devices,
-and bias_startup at 0.24, 0.26 and 0.22 us on the extracted core.
+and bias_startup at 0.235, 0.260 and 0.217 us on the extracted core.
 
 Rows that hold the core, schematic against extracted. The extracted column
 is the run above. The schematic column comes from `signoff sim` runs on the
@@ -185,19 +188,17 @@ mirror changed. The whole list of what is not met or not built yet is
 `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`,
 gives every row with its run, the main curves and the known limits.
 
-That run ended in SIGNOFF PASS for both configurations, with all three
-planted faults of the macro (one in the sequencer, two in circuits, one of
+That run ended in SIGNOFF PASS for both configurations, with all four
+planted faults of the macro (two in the sequencer, two in circuits, one of
 which moves the model bench's trip error) and the layout fault of the core
-caught. It took 75 minutes of wall time and 536 CPU-minutes on 8 cores.
-On the machine that day the power bench with the sequencer of commit
-a49ce8d took 773 s, against 446 s in that commit's clean-clone run (40
-minutes in all), and 932 s with the clock-gated sequencer, run side by side.
-A clean-clone run of `.ci/run` on commit 7dcb202 with an empty HOME then
-gave every figure of that run again, exactly, with SIGNOFF PASS on both
-configurations, in 100 minutes (702 CPU-minutes) on the same machine. Its
-longest run, the macro at ff_hot, took 2827 s, so the benches' time-outs
-were then raised (macro, sag and outage decks to 90 minutes) to leave
-room for a slower machine.
+caught. It took 32 minutes 48 seconds of wall time and 12,650 core-seconds.
+The clean-clone run of commit 7dcb202 took 100 minutes on an earlier machine,
+which is not a like-for-like figure; the design notes give the CPU of each
+bench before and after on this one. Its longest runs were the
+macro bench (1745 to 1797 s) and the power bench (691 to 756 s); the design
+notes give every run's time. CI therefore still misses its 30-minute aim,
+and the power runs the 10 minutes that a run other than the macro may take
+(ci_time on the pending list).
 
 ## Using it
 
@@ -211,7 +212,7 @@ specification. Only a run that ends in `SIGNOFF PASS` is signed off;
 | Command | What it does |
 |---|---|
 | `make sim` | Builds everything and runs the macro, power, ramp, trip and step benches at typical side by side, one core each, printing each bench as it ends and then the trip points, bod delay, wake-up time and currents; it takes about as long as the macro bench |
-| `make test` | Builds everything from source, runs the unit tests and the sequencer testbench, then `signoff run` on `signoff/llano_core.toml` (the drawn core) and on `signoff/llano_watch.toml` (the macro) |
+| `make test` | Builds everything from source, runs the unit tests and the sequencer testbench, then `signoff run` on `signoff/llano_watch.toml` (the macro) with `signoff/llano_core.toml` (the drawn core) beside it, whose report follows the macro's |
 | `make layout` | Draws the core in Magic (`build/layout/llano_core.mag`); `make layout-png` plots it |
 | `make op` | Operating points of the core's saturated devices at the three corners and at a 1.55 V rail at ss_cold, schematic and extracted side by side |
 | `make ipd` | Power-down current of each block and each supply pin at the three corners |
@@ -226,12 +227,11 @@ On a fresh machine, `.ci/run` installs the packages and then calls
 does. `.ci/run` installs pytest and matplotlib with pip, because the tests of
 the plot script draw small plots.
 
-A whole `make test` took 75 minutes on 8 cores in the run of the results,
-and the clean-clone run 100 minutes,
-against the 30 minutes that the specification aims CI at. The benches that
-simulate the sequencer's routed cells on transistors with a 10 MHz clock
-take 10 to 47 minutes each on that machine, almost all of it in the clock's
-edges. The design notes give each run's time.
+The clean-clone run of the results took 33 minutes on 8 cores, against the
+30 minutes that the specification aims CI at. The macro and power benches,
+which simulate the sequencer's routed cells on transistors, take 12 to 30
+minutes each under a full load, most of it in the bench clock's edges. The
+design notes give each run's time.
 
 ## Layout of the sources
 
