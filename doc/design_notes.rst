@@ -1277,13 +1277,15 @@ Crossings
 
 ``make crossings`` ran each block's shortest bench once at the five
 crossings of the corner ranges, all in one run after the sequencer's clock
-gate and the charge tolerance of the latch decks (extracted core, the
+gate and the macro and power decks at reltol = 1e-4 (extracted core, the
 ladder, POR and deglitch from their schematics, the sequencer's routed cells
-on transistors, nominal sample; 4 jobs, outside CI). Every row that those
+on transistors, nominal sample; 8 jobs, outside CI). Every row that those
 benches hold was met, and no block stopped working, so no case was added as
 a row. The first run of the same target with the gated sequencer missed the
 wake at ff, 0 C (5.95 us), which "A flop flipped with no clock edge at ff"
-explains; the table is the second run's.
+explains. A second run, with chgtol = 1e-15 in the power deck, gave
+2.449 us there; the table is the third run's, with the power deck of the
+sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -1316,7 +1318,7 @@ explains; the table is the second run's.
      - 1.465 V, 1.229 V
      - 2.45 us
      - 9.08 uA, 13.6 nA
-     - 83 nA
+     - 82 nA
      - 1.68 mV
    * - ff, 85 C, 1.71 V, passives low
      - 1.6200 V
@@ -1326,7 +1328,7 @@ explains; the table is the second run's.
      - 1.170 V, 1.048 V
      - 2.44 us
      - 8.80 uA, 21.2 nA
-     - 78 nA
+     - 77 nA
      - 1.60 mV
    * - ss, 0 C, 1.71 V, passives low
      - 1.6199 V
@@ -1346,7 +1348,7 @@ explains; the table is the second run's.
      - 1.204 V, 1.073 V
      - 2.45 us
      - 7.25 uA, 33.3 nA
-     - 103 nA
+     - 101 nA
      - 1.88 mV
 
 The power-down currents are the power bench's window, with the POR's
