@@ -7,8 +7,11 @@
 .options klu
 
 * Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on the storage node of the
-* clock gate's latch, which is on transistors in this view.
+* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
+* node. The co-simulated deck has only the clock gate's latch on transistors;
+* the routed deck that shares this file keeps the same option, with which
+* both views were compared, although the macro and power decks need
+* reltol = 1e-4 for the routed flops.
 .options chgtol=1e-15
 
 * outages at 30 us (1 us) and 60 us (8 us), each back on a 10 us ramp
