@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/llano_watch.toml
 CORE_CONFIG := signoff/llano_core.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := llano_bias llano_ladder llano_cmp llano_por llano_dgl
+LEAVES := llano_bias llano_ladder llano_cmp llano_por llano_lock llano_dgl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 DRAWN := llano_bias llano_cmp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

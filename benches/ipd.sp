@@ -21,9 +21,9 @@ vscore vdd vcore 0
 vsladder vdd vladder 0
 vspor vdd vpor 0
 vsdgl vdd vdgl 0
-xcore vcore 0 en vdiv vrefd rail_ok bias_ok llano_core
+xcore vcore 0 en vdiv vrefd rail_ok bias_ok pbias llano_core
 xladder vladder 0 vref en hys hys_n vdiv vrefd ref_ok llano_ladder
-xpor vpor 0 por_ok llano_por
+xpor vpor 0 0 por_ok llano_por
 xdgl vdgl 0 rail_ok ref_ok mask por_ok hys hys_n bod por_n llano_dgl
 xseq vccd 0 clk por_ok pd bias_ok ref_ok en mask llano_seq
 xload_bod bod vb 0 bench_load

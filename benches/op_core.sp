@@ -9,5 +9,5 @@ rinp ninp inp 139k
 vinm ninm 0 0.6
 rinm ninm inm 300k
 
-xdut vdd 0 en inp inm rail_ok bias_ok llano_core
+xdut vdd 0 en inp inm rail_ok bias_ok pbias llano_core
 .end

@@ -28,7 +28,8 @@ por: POR release, re-arm level and reset after dips to 0.4 V and 0.8 V
 brail nrail 0 v = rail(time)
 rrail nrail vdd 1
 
-xdut vdd 0 por_ok llano_por
+* The POR alone, its lockout input rearm tied to vss
+xdut vdd 0 0 por_ok llano_por
 cload por_ok 0 30f
 
 .control

@@ -31,16 +31,17 @@ rd3 nd3 d3 1
 ro1 no1 o1 1
 ro2 no2 o2 1
 ro3 no3 o3 1
-xf1 f1 0 pf1 llano_por
-xf2 f2 0 pf2 llano_por
-xf3 f3 0 pf3 llano_por
-xf4 f4 0 pf4 llano_por
-xd1 d1 0 pd1 llano_por
-xd2 d2 0 pd2 llano_por
-xd3 d3 0 pd3 llano_por
-xo1 o1 0 po1 llano_por
-xo2 o2 0 po2 llano_por
-xo3 o3 0 po3 llano_por
+* Each POR alone, its lockout input rearm tied to vss
+xf1 f1 0 0 pf1 llano_por
+xf2 f2 0 0 pf2 llano_por
+xf3 f3 0 0 pf3 llano_por
+xf4 f4 0 0 pf4 llano_por
+xd1 d1 0 0 pd1 llano_por
+xd2 d2 0 0 pd2 llano_por
+xd3 d3 0 0 pd3 llano_por
+xo1 o1 0 0 po1 llano_por
+xo2 o2 0 0 po2 llano_por
+xo3 o3 0 0 po3 llano_por
 cf1 pf1 0 30f
 cf2 pf2 0 30f
 cf3 pf3 0 30f

@@ -16,7 +16,7 @@ rinp ninp inp 150k
 vinm ninm 0 0.60
 rinm ninm inm 300k
 
-xdut vdd 0 en inp inm rail_ok bias_ok llano_core
+xdut vdd 0 en inp inm rail_ok bias_ok pbias llano_core
 cload rail_ok 0 10f
 cbias bias_ok 0 30f
 

@@ -400,8 +400,8 @@ proc trunk_x {net} {
 # and supply nets run down the left edge.
 set local {d1 d2 inp inm cs o2 o3 enc rail_ok}
 set edge {vss vdd pbias idle na ns en enb bias_ok kl8 kl4}
-set ports {vdd vss en inp inm rail_ok bias_ok}
-set labels {pbias idle}
+set ports {vdd vss en inp inm rail_ok bias_ok pbias}
+set labels {idle}
 set taken {}
 foreach key [array names ties] {
     lassign [split $key ,] r band net

@@ -8,7 +8,8 @@ E {}
 T {llano_por power-on reset} 0 -1180 0 0 0.6 0.6 {}
 C {devices/iopin.sym} 40 -1080 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -1040 0 0 {name=p2 lab=vss}
-C {devices/opin.sym} 200 -1080 0 0 {name=p3 lab=por_ok}
+C {devices/ipin.sym} 40 -1000 0 0 {name=p3 lab=rearm}
+C {devices/opin.sym} 200 -1080 0 0 {name=p4 lab=por_ok}
 T {Charge path} 0 -960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 -860 0 0 {name=Mcharge
 W=0.42
@@ -60,7 +61,7 @@ device="estimated wire load"}
 C {devices/lab_pin.sym} 80 -230 0 1 {name=l12 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 80 -170 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {2 fF estimated wire load} 60 -155 0 0 0.2 0.2 {}
-T {Discharge and low-rail re-arm} 560 -960 0 0 0.4 0.4 {}
+T {Discharge and collapse detector} 560 -960 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -860 0 0 {name=Mdischarge
 W=1
 L=0.5
@@ -99,14 +100,14 @@ C {devices/lab_pin.sym} 640 -710 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 -680 0 0 {name=l19 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -650 0 1 {name=l20 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -680 0 1 {name=l21 sig_type=std_logic lab=hold}
-T {Wide, so hold sits 0.37 V (tt) under the rail. Normal Vt, because
+T {Wide, so hold sits 0.34 V (tt) under the rail. Normal Vt, because
 an lvt diode leaks hold back into a falling rail.
 The well is on hold, so hold keeps its charge when the rail drops.} 600 -635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -500 0 0 {name=Chold model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -530 0 1 {name=l22 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -470 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {0.3 pF. It follows a falling rail down, and 0.4 to 0.6 nA
-of its discharge at 10 mV/us (tt) is the sense current} 620 -455 0 0 0.2 0.2 {}
+T {0.3 pF holds the rail's peak for the collapse detector
+and powers it once the rail has gone} 620 -455 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 -340 0 0 {name=Cw3
 m=1
 value=2f
@@ -115,9 +116,9 @@ device="estimated wire load"}
 C {devices/lab_pin.sym} 640 -370 0 1 {name=l24 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 640 -310 0 1 {name=l25 sig_type=std_logic lab=vss}
 T {2 fF estimated wire load} 620 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -860 0 0 {name=Msense
-W=8
-L=0.35
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -860 0 0 {name=Mcp
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -131,14 +132,15 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1140 -890 0 1 {name=l26 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1100 -860 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1140 -830 0 1 {name=l28 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1140 -830 0 1 {name=l28 sig_type=std_logic lab=dump}
 C {devices/lab_pin.sym} 1140 -860 0 1 {name=l29 sig_type=std_logic lab=hold}
-T {Low Vt, wide and short, so it passes 1 nA with the rail 0.15 V
-under hold at ss_cold. At ff_hot its leakage, about 8 nA,
-keeps the re-arm level biased all the time.} 1100 -815 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 -680 0 0 {name=Mdiode
+T {Low Vt and wide, with its gate on the rail. Hold follows a slow fall
+through it, but a fall of about 1 V under the peak faster than that
+(about 1 V/us) lets it overcome Mcn and lift dump. An outage from RUN
+re-arms the POR, and a droop from 1.98 V to 1.71 V never does.} 1100 -815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -680 0 0 {name=Mcn
 W=0.42
-L=4
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -150,11 +152,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 -710 0 1 {name=l30 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 1100 -680 0 0 {name=l31 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 1140 -710 0 1 {name=l30 sig_type=std_logic lab=dump}
+C {devices/lab_pin.sym} 1100 -680 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1140 -650 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1140 -680 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {Input of the sense mirror} 1100 -635 0 0 0.2 0.2 {}
+T {Long, so it holds dump low against Mcp until the rail is
+about 1 V under the peak. Its gate is the rail, so it
+weakens as the rail collapses.} 1100 -635 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1140 -500 0 0 {name=Cw4
 m=1
 value=2f
@@ -392,104 +396,9 @@ C {devices/lab_pin.sym} 2760 -530 0 1 {name=l82 sig_type=std_logic lab=por_ok}
 C {devices/lab_pin.sym} 2760 -470 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {35 fF to vss. Below 0.4 V the reset pins couple por_ok up,
 and this holds it under 11% of the rail with eight flop loads.} 2740 -455 0 0 0.2 0.2 {}
-T {Re-arm level} 3180 -960 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 -860 0 0 {name=Msink
-W=1.68
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3260 -890 0 1 {name=l85 sig_type=std_logic lab=level}
-C {devices/lab_pin.sym} 3220 -860 0 0 {name=l86 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 3260 -830 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3260 -860 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {Copies four times the sense current into level} 3220 -815 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 -680 0 0 {name=Mlevel
-W=0.42
-L=12
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3260 -710 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3220 -680 0 0 {name=l90 sig_type=std_logic lab=level}
-C {devices/lab_pin.sym} 3260 -650 0 1 {name=l91 sig_type=std_logic lab=level}
-C {devices/lab_pin.sym} 3260 -680 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {Long diode, so level sits 0.5 to 0.8 V under the rail at a few nA.
-That drop and the threshold of Mpdn set the re-arm level.} 3220 -635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3240 -500 0 0 {name=Mpup
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3260 -530 0 1 {name=l93 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 3220 -500 0 0 {name=l94 sig_type=std_logic lab=level}
-C {devices/lab_pin.sym} 3260 -470 0 1 {name=l95 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 3260 -500 0 1 {name=l96 sig_type=std_logic lab=hold}
-T {Charges dump from hold, so dump stays above the rail
-in a dip to 0.4 V} 3220 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 -320 0 0 {name=Mpdn
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 3260 -350 0 1 {name=l97 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 3220 -320 0 0 {name=l98 sig_type=std_logic lab=level}
-C {devices/lab_pin.sym} 3260 -290 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3260 -320 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {Holds dump low while level is above its threshold. Re-arm on a
-10 mV/us fall at 1.18 V (tt), 1.07 V (ss_cold), 1.05 V (ff_hot).} 3220 -275 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3260 -160 0 0 {name=Cw5
-m=1
-value=2f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 3260 -190 0 1 {name=l101 sig_type=std_logic lab=sense}
-C {devices/lab_pin.sym} 3260 -130 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {2 fF estimated wire load} 3240 -115 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3260 20 0 0 {name=Cw6
-m=1
-value=2f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} 3260 -10 0 1 {name=l103 sig_type=std_logic lab=level}
-C {devices/lab_pin.sym} 3260 50 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {2 fF estimated wire load} 3240 65 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 200 0 0 {name=Mfast
-W=1
+T {Lockout input} 3180 -960 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 -860 0 0 {name=Mrr
+W=2
 L=0.5
 nf=1
 mult=1
@@ -499,14 +408,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3260 170 0 1 {name=l105 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 3220 200 0 0 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3260 230 0 1 {name=l107 sig_type=std_logic lab=dump}
-C {devices/lab_pin.sym} 3260 200 0 1 {name=l108 sig_type=std_logic lab=hold}
-T {Charges dump from hold at once when the rail collapses. Low Vt and
-short, so it turns on once the rail is about 0.3 V under hold. The
-sense path drains hold within 0.5 us of an outage to 0 V, which leaves
-dump at 0.54 V at ss_cold without this device.} 3220 245 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3260 -890 0 1 {name=l85 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 3220 -860 0 0 {name=l86 sig_type=std_logic lab=rearm}
+C {devices/lab_pin.sym} 3260 -830 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3260 -860 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {Empties C1 while rearm is high, until the Schmitt trigger flips.
+por_ok then falls through the Schmitt trigger and not through a
+direct pull, so the lockout cannot give a runt reset.
+At a 1.1 V rail (tt) por_ok falls 0.44 us after rearm rises.} 3220 -815 0 0 0.2 0.2 {}

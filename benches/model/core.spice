@@ -9,7 +9,7 @@ ven en 0 pwl(0 0 2u 0 2.001u 1.62)
 vinm inm 0 0.6
 vinp inp 0 pwl(0 0.603 10u 0.603 70u 0.597 130u 0.603 140u 0.62 150u 0.62 150.1u 0.58 160u 0.58 160.1u 0.62 170u 0.62)
 
-xdut vdd 0 en inp inm rail_ok bias_ok llano_core
+xdut vdd 0 en inp inm rail_ok bias_ok pbias llano_core
 crail_ok rail_ok 0 10f
 cbias_ok bias_ok 0 30f
 

@@ -19,7 +19,8 @@
 brail nrail 0 v = rail(time)
 rrail nrail vdd 1
 
-xdut vdd 0 por_ok llano_por
+* The POR alone, its lockout input rearm tied to vss
+xdut vdd 0 0 por_ok llano_por
 cload por_ok 0 30f
 
 .control
