@@ -415,7 +415,46 @@ C {devices/lab_pin.sym} 3260 -890 0 1 {name=l85 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 3220 -860 0 0 {name=l86 sig_type=std_logic lab=rearm}
 C {devices/lab_pin.sym} 3260 -830 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3260 -860 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {Empties C1 while rearm is high, until the Schmitt trigger flips.
-por_ok then falls through the Schmitt trigger and not through a
-direct pull, so the lockout cannot give a runt reset.
-At a 1.1 V rail (tt) por_ok falls 0.44 us after rearm rises.} 3220 -815 0 0 0.2 0.2 {}
+T {Empties C1 while rearm is high, until the Schmitt trigger flips} 3220 -815 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 -680 0 0 {name=Mrf
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 -710 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3220 -680 0 0 {name=l90 sig_type=std_logic lab=rearm}
+C {devices/lab_pin.sym} 3260 -650 0 1 {name=l91 sig_type=std_logic lab=release_n}
+C {devices/lab_pin.sym} 3260 -680 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {Lifts release_n as Mforce does. Near a 1 V rail the
+Schmitt pfets are too weak to flip it once the ramp is empty.} 3220 -635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3240 -500 0 0 {name=Mro
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 -530 0 1 {name=l93 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 3220 -500 0 0 {name=l94 sig_type=std_logic lab=rearm}
+C {devices/lab_pin.sym} 3260 -470 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3260 -500 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {Pulls por_ok low at once, as Mreset does. Once rearm falls,
+release_n, which Mrf lifted to within a pfet threshold of the
+rail, keeps Mop off, so por_ok stays low until the Schmitt
+trigger releases again.} 3220 -455 0 0 0.2 0.2 {}
