@@ -21,9 +21,11 @@ vscore vdd vcore 0
 vsladder vdd vladder 0
 vspor vdd vpor 0
 vsdgl vdd vdgl 0
-xcore vcore 0 en vdiv vrefd rail_ok bias_ok pbias llano_core
+vslock vdd vlock 0
+xcore vcore 0 en vdiv vrefd rail_ok bias_raw pbias llano_core
+xlock vlock 0 en pbias vrefd bias_raw bias_ok rearm llano_lock
 xladder vladder 0 vref en hys hys_n vdiv vrefd ref_ok llano_ladder
-xpor vpor 0 0 por_ok llano_por
+xpor vpor 0 rearm por_ok llano_por
 xdgl vdgl 0 rail_ok ref_ok mask por_ok hys hys_n bod por_n llano_dgl
 xseq vccd 0 clk por_ok pd bias_ok ref_ok en mask llano_seq
 xload_bod bod vb 0 bench_load
@@ -31,7 +33,7 @@ xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(en) v(mask) i(vscore) i(vsladder) i(vspor) i(vsdgl) i(vrail) i(vccd) i(v.xref.vsrc)
+save v(en) v(mask) i(vscore) i(vsladder) i(vspor) i(vsdgl) i(vslock) i(vrail) i(vccd) i(v.xref.vsrc)
 tran 100n 200u
 
 * the sequencer must hold the front end off
@@ -52,6 +54,7 @@ meas tran core avg i(vscore) from=150u to=200u
 meas tran ladder avg i(vsladder) from=150u to=200u
 meas tran por avg i(vspor) from=150u to=200u
 meas tran dgl avg i(vsdgl) from=150u to=200u
+meas tran lock avg i(vslock) from=150u to=200u
 meas tran rail avg i(vrail) from=150u to=200u
 meas tran seq avg i(vccd) from=150u to=200u
 meas tran ref avg i(v.xref.vsrc) from=150u to=200u
@@ -59,6 +62,7 @@ let core_na = core * 1e9
 let ladder_na = ladder * 1e9
 let por_na = por * 1e9
 let dgl_na = dgl * 1e9
+let lock_na = lock * 1e9
 let vdd_na = -rail * 1e9
 let vccd_na = -seq * 1e9
 let vref_na = -ref * 1e9
@@ -66,6 +70,7 @@ echo "core_na = $&core_na"
 echo "ladder_na = $&ladder_na"
 echo "por_na = $&por_na"
 echo "dgl_na = $&dgl_na"
+echo "lock_na = $&lock_na"
 echo "vdd_na = $&vdd_na"
 echo "vccd_na = $&vccd_na"
 echo "vref_na = $&vref_na"

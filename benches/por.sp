@@ -1,4 +1,6 @@
-por: POR release, re-arm level and reset after dips to 0.4 V and 0.8 V
+por: POR release, lockout level and reset after dips to 0.4 V and 0.8 V
+.include spice/llano_core.spice
+.include spice/llano_afe.spice
 .include benches/fixtures.spice
 
 * 1 ms ramp to vdd, then a slow fall at 10 mV/us to 0.5 V and a 10 us ramp back,
@@ -27,14 +29,23 @@ por: POR release, re-arm level and reset after dips to 0.4 V and 0.8 V
 + tdip3,vdd, tsag,vdd, tsag1,0.8, tsag2,0.8, tsag3,vdd, tend,vdd)}
 brail nrail 0 v = rail(time)
 rrail nrail vdd 1
+bbench vb 0 v = rail(time)
+xref vref 0 bench_reference level={vref}
 
-* The POR alone, its lockout input rearm tied to vss
-xdut vdd 0 0 por_ok llano_por
-cload por_ok 0 30f
+* Front end with the sequencer stood in for: en follows por_ok after 0.2 us,
+* as the reset synchroniser does, so the lockout arms once bias_ok rises
+vmask nmask 0 0
+rdelay por_ok ndelay 1meg
+cdelay ndelay 0 200f
+xen ndelay en vb 0 bench_drive
+xmask nmask mask vb 0 bench_drive
+xdut vdd 0 vref en mask bias_ok ref_ok por_ok bod por_n llano_afe
+xload_bod bod vb 0 bench_load
+xload_por_n por_n vb 0 bench_load
 
 .control
 set num_threads=1
-save v(vdd) v(por_ok)
+save v(vdd) v(por_ok) v(bias_ok)
 tran 100n $&tend
 let over = v(por_ok) - 0.5 * v(vdd)
 let ratio = v(por_ok) / (v(vdd) + 1e-3)
@@ -50,7 +61,7 @@ else
   echo "por: pass released at $&vrel V on the 1 ms ramp"
 end
 
-* re-arm rail on the slow fall, at least 1.0 V and 0.1 V under the release
+* lockout rail on the slow fall, at least 1.0 V and 0.1 V under the release
 let vrearm = -1
 meas tran vrearm find v(vdd) when over=0 fall=1 from=$&tfall to=$&tlow
 let vtop = vrel - 0.1
@@ -59,6 +70,17 @@ if vrearm < 1.0 or vrearm > vtop
   let errors = errors + 1
 else
   echo "por: pass re-armed at $&vrearm V on the slow fall"
+end
+
+* headroom: bias_ok falls on the slow fall above the lockout
+let bover = v(bias_ok) - 0.5 * v(vdd)
+let vhead = -1
+meas tran vhead find v(vdd) when bover=0 fall=1 from=$&tfall to=$&tlow
+if vhead < vrearm or vhead < 0
+  echo "por: FAIL bias_ok fell at $&vhead V, under the lockout"
+  let errors = errors + 1
+else
+  echo "por: pass bias_ok fell at $&vhead V on the slow fall"
 end
 
 * the dip to 0.4 V must pull por_ok low, and it must come back
@@ -89,6 +111,7 @@ else
 end
 echo "release_v = $&vrel"
 echo "rearm_v = $&vrearm"
+echo "headroom_v = $&vhead"
 echo "errors = $&errors"
 .endc
 .end

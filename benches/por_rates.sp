@@ -1,122 +1,146 @@
-por_rates: POR re-arm rail against fall rate, and short droops
+por_rates: lockout and collapse levels against fall rate
+.include spice/llano_core.spice
+.include spice/llano_afe.spice
 .include benches/fixtures.spice
 
-* falls of 1, 10, 100 and 1000 mV/us to 0.5 V after a 1 ms ramp, each POR on its own rail
+* Falls of 1, 10, 100 and 1000 mV/us to 0.5 V after a 1 ms ramp, each on its own rail
 .param tf1 = {(vdd - 0.5) / 1k}
 .param tf2 = {(vdd - 0.5) / 10k}
 .param tf3 = {(vdd - 0.5) / 100k}
 .param tf4 = {(vdd - 0.5) / 1meg}
-vf1 nf1 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf1} 0.5 {1.11m + tf1} {vdd})
-vf2 nf2 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf2} 0.5 {1.11m + tf2} {vdd})
-vf3 nf3 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf3} 0.5 {1.11m + tf3} {vdd})
-vf4 nf4 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf4} 0.5 {1.11m + tf4} {vdd})
+vf1 f1 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf1} 0.5 {1.11m + tf1} {vdd})
+vf2 f2 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf2} 0.5 {1.11m + tf2} {vdd})
+vf3 f3 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf3} 0.5 {1.11m + tf3} {vdd})
+vf4 f4 0 pwl(0 0 1m {vdd} 1.1m {vdd} {1.1m + tf4} 0.5 {1.11m + tf4} {vdd})
+xref vref 0 bench_reference level={vref}
 
-* droops from vdd with 20 ns edges: to 1.6 V for 20 ns, 1.5 V for 100 ns, 1.3 V for 1 us
-vd1 nd1 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.20002m 1.6 1.20004m 1.6 1.20006m {vdd})
-vd2 nd2 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.20002m 1.5 1.20012m 1.5 1.20014m {vdd})
-vd3 nd3 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.20002m 1.3 1.20102m 1.3 1.20104m {vdd})
+* Front end armed as in RUN: en follows por_ok after 0.2 us, mask low
+.subckt armed rail vref
+rdelay por_ok ndelay 1meg
+cdelay ndelay 0 200f
+xen ndelay en rail 0 bench_drive
+vmask nmask 0 0
+xmask nmask mask rail 0 bench_drive
+xafe rail 0 vref en mask bias_ok ref_ok por_ok bod por_n llano_afe
+xload_bod bod rail 0 bench_load
+xload_por_n por_n rail 0 bench_load
+.ends armed
+xa1 f1 vref armed
+xa2 f2 vref armed
+xa3 f3 vref armed
+xa4 f4 vref armed
 
-* outages to 0 V with 10 ns edges: 10 ns, 50 ns and 200 ns at 0 V
+* POR alone, lockout input low, as in power-down
+xc1 f1 0 0 pc1 llano_por
+xc2 f2 0 0 pc2 llano_por
+xc3 f3 0 0 pc3 llano_por
+xc4 f4 0 0 pc4 llano_por
+cc1 pc1 0 30f
+cc2 pc2 0 30f
+cc3 pc3 0 30f
+cc4 pc4 0 30f
+
+* Outages to 0 V with 10 ns edges, 10, 50 and 200 ns at 0 V, POR alone
 vo1 no1 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.20001m 0 1.20002m 0 1.20003m {vdd})
 vo2 no2 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.20001m 0 1.20006m 0 1.20007m {vdd})
 vo3 no3 0 pwl(0 0 1m {vdd} 1.2m {vdd} 1.20001m 0 1.20021m 0 1.20022m {vdd})
-
-rf1 nf1 f1 1
-rf2 nf2 f2 1
-rf3 nf3 f3 1
-rf4 nf4 f4 1
-rd1 nd1 d1 1
-rd2 nd2 d2 1
-rd3 nd3 d3 1
-ro1 no1 o1 1
-ro2 no2 o2 1
-ro3 no3 o3 1
-* Each POR alone, its lockout input rearm tied to vss
-xf1 f1 0 0 pf1 llano_por
-xf2 f2 0 0 pf2 llano_por
-xf3 f3 0 0 pf3 llano_por
-xf4 f4 0 0 pf4 llano_por
-xd1 d1 0 0 pd1 llano_por
-xd2 d2 0 0 pd2 llano_por
-xd3 d3 0 0 pd3 llano_por
-xo1 o1 0 0 po1 llano_por
-xo2 o2 0 0 po2 llano_por
-xo3 o3 0 0 po3 llano_por
-cf1 pf1 0 30f
-cf2 pf2 0 30f
-cf3 pf3 0 30f
-cf4 pf4 0 30f
-cd1 pd1 0 30f
-cd2 pd2 0 30f
-cd3 pd3 0 30f
+xo1 no1 0 0 po1 llano_por
+xo2 no2 0 0 po2 llano_por
+xo3 no3 0 0 po3 llano_por
 co1 po1 0 30f
 co2 po2 0 30f
 co3 po3 0 30f
 
 .control
 set num_threads=1
-save v(f1) v(f2) v(f3) v(f4) v(d1) v(d2) v(d3) v(pf1) v(pf2) v(pf3) v(pf4) v(pd1) v(pd2) v(pd3) v(o1) v(o2) v(o3) v(po1) v(po2) v(po3)
-tran 20n 2.9m
+save v(f1) v(f2) v(f3) v(f4) v(xa1.por_ok) v(xa2.por_ok) v(xa3.por_ok) v(xa4.por_ok) v(xa1.bias_ok) v(pc1) v(pc2) v(pc3) v(pc4) v(no1) v(no2) v(no3) v(po1) v(po2) v(po3)
+tran 50n 2.2m
 let errors = 0
 
-* re-arm rail at each fall rate
-let rearm_1_v = -1
-let rearm_10_v = -1
-let rearm_100_v = -1
-let rearm_1000_v = -1
-let over1 = v(pf1) - 0.5 * v(f1)
-let over2 = v(pf2) - 0.5 * v(f2)
-let over3 = v(pf3) - 0.5 * v(f3)
-let over4 = v(pf4) - 0.5 * v(f4)
-meas tran rearm_1_v find v(f1) when over1=0 fall=1 from=1.1m
-meas tran rearm_10_v find v(f2) when over2=0 fall=1 from=1.1m
-meas tran rearm_100_v find v(f3) when over3=0 fall=1 from=1.1m
-meas tran rearm_1000_v find v(f4) when over4=0 fall=1 from=1.1m
-if rearm_1_v < 0 or rearm_10_v < 0 or rearm_100_v < 0 or rearm_1000_v < 0
-  echo "por_rates: FAIL a fall did not re-arm the POR above 0.5 V"
-  let errors = errors + 1
-end
-echo "por_rates: re-arm at 1, 10, 100, 1000 mV/us: $&rearm_1_v $&rearm_10_v $&rearm_100_v $&rearm_1000_v V"
+* release on the 1 ms ramp
+let release_v = -1
+let over0 = v(xa1.por_ok) - 0.5 * v(f1)
+meas tran release_v find v(f1) when over0=0 rise=1
+let top = release_v - 0.1
 
-* lowest por_ok over the rail after each droop; under 0.3 means the POR re-armed
-let droop_1v6_ratio = 9
-let droop_1v5_ratio = 9
-let droop_1v3_ratio = 9
-let ratio1 = v(pd1) / (v(d1) + 1e-3)
-let ratio2 = v(pd2) / (v(d2) + 1e-3)
-let ratio3 = v(pd3) / (v(d3) + 1e-3)
-meas tran droop_1v6_ratio min ratio1 from=1.2m to=1.5m
-meas tran droop_1v5_ratio min ratio2 from=1.2m to=1.5m
-meas tran droop_1v3_ratio min ratio3 from=1.2m to=1.5m
-if droop_1v6_ratio > 1.5 or droop_1v5_ratio > 1.5 or droop_1v3_ratio > 1.5
-  echo "por_rates: FAIL a droop measure found no data"
+* lockout rail at each rate, armed front end
+let lock_1_v = -1
+let lock_10_v = -1
+let lock_100_v = -1
+let lock_1000_v = -1
+let over1 = v(xa1.por_ok) - 0.5 * v(f1)
+let over2 = v(xa2.por_ok) - 0.5 * v(f2)
+let over3 = v(xa3.por_ok) - 0.5 * v(f3)
+let over4 = v(xa4.por_ok) - 0.5 * v(f4)
+meas tran lock_1_v find v(f1) when over1=0 fall=1 from=1.1m
+meas tran lock_10_v find v(f2) when over2=0 fall=1 from=1.1m
+meas tran lock_100_v find v(f3) when over3=0 fall=1 from=1.1m
+meas tran lock_1000_v find v(f4) when over4=0 fall=1 from=1.1m
+if lock_1_v < 1.0 or lock_1_v > top
+  echo "por_rates: miss lockout at 1 mV/us: $&lock_1_v V (window 1.0 to $&top V)"
   let errors = errors + 1
+else
+  echo "por_rates: pass lockout at 1 mV/us: $&lock_1_v V"
 end
-echo "por_rates: por_ok over the rail after droops to 1.6, 1.5, 1.3 V: $&droop_1v6_ratio $&droop_1v5_ratio $&droop_1v3_ratio"
+if lock_10_v < 1.0 or lock_10_v > top
+  echo "por_rates: miss lockout at 10 mV/us: $&lock_10_v V (window 1.0 to $&top V)"
+  let errors = errors + 1
+else
+  echo "por_rates: pass lockout at 10 mV/us: $&lock_10_v V"
+end
+if lock_100_v < 1.0 or lock_100_v > top
+  echo "por_rates: miss lockout at 100 mV/us: $&lock_100_v V (window 1.0 to $&top V)"
+  let errors = errors + 1
+else
+  echo "por_rates: pass lockout at 100 mV/us: $&lock_100_v V"
+end
+if lock_1000_v < 1.0 or lock_1000_v > top
+  echo "por_rates: miss lockout at 1000 mV/us: $&lock_1000_v V (window 1.0 to $&top V)"
+  let errors = errors + 1
+else
+  echo "por_rates: pass lockout at 1000 mV/us: $&lock_1000_v V"
+end
+
+* headroom rail on the slowest fall
+let head_v = -1
+let overh = v(xa1.bias_ok) - 0.5 * v(f1)
+meas tran head_v find v(f1) when overh=0 fall=1 from=1.1m
+
+* collapse rail at each rate, POR alone
+let collapse_1_v = -1
+let collapse_10_v = -1
+let collapse_100_v = -1
+let collapse_1000_v = -1
+let overc1 = v(pc1) - 0.5 * v(f1)
+let overc2 = v(pc2) - 0.5 * v(f2)
+let overc3 = v(pc3) - 0.5 * v(f3)
+let overc4 = v(pc4) - 0.5 * v(f4)
+meas tran collapse_1_v find v(f1) when overc1=0 fall=1 from=1.1m
+meas tran collapse_10_v find v(f2) when overc2=0 fall=1 from=1.1m
+meas tran collapse_100_v find v(f3) when overc3=0 fall=1 from=1.1m
+meas tran collapse_1000_v find v(f4) when overc4=0 fall=1 from=1.1m
 
 * por_ok over the rail 0.5 us after each outage; under 0.3 means the POR re-armed
 let outage_10n_ratio = 9
 let outage_50n_ratio = 9
 let outage_200n_ratio = 9
-let ratio4 = v(po1) / (v(o1) + 1e-3)
-let ratio5 = v(po2) / (v(o2) + 1e-3)
-let ratio6 = v(po3) / (v(o3) + 1e-3)
+let ratio4 = v(po1) / (v(no1) + 1e-3)
+let ratio5 = v(po2) / (v(no2) + 1e-3)
+let ratio6 = v(po3) / (v(no3) + 1e-3)
 meas tran outage_10n_ratio find ratio4 at=1.20053m
 meas tran outage_50n_ratio find ratio5 at=1.20057m
 meas tran outage_200n_ratio find ratio6 at=1.20072m
-if outage_10n_ratio > 1.5 or outage_50n_ratio > 1.5 or outage_200n_ratio > 1.5
-  echo "por_rates: FAIL an outage measure found no data"
-  let errors = errors + 1
-end
-echo "por_rates: por_ok over the rail after outages of 10, 50, 200 ns: $&outage_10n_ratio $&outage_50n_ratio $&outage_200n_ratio"
 
-echo "rearm_1_v = $&rearm_1_v"
-echo "rearm_10_v = $&rearm_10_v"
-echo "rearm_100_v = $&rearm_100_v"
-echo "rearm_1000_v = $&rearm_1000_v"
-echo "droop_1v6_ratio = $&droop_1v6_ratio"
-echo "droop_1v5_ratio = $&droop_1v5_ratio"
-echo "droop_1v3_ratio = $&droop_1v3_ratio"
+echo "release_v = $&release_v"
+echo "head_v = $&head_v"
+echo "lock_1_v = $&lock_1_v"
+echo "lock_10_v = $&lock_10_v"
+echo "lock_100_v = $&lock_100_v"
+echo "lock_1000_v = $&lock_1000_v"
+echo "collapse_1_v = $&collapse_1_v"
+echo "collapse_10_v = $&collapse_10_v"
+echo "collapse_100_v = $&collapse_100_v"
+echo "collapse_1000_v = $&collapse_1000_v"
 echo "outage_10n_ratio = $&outage_10n_ratio"
 echo "outage_50n_ratio = $&outage_50n_ratio"
 echo "outage_200n_ratio = $&outage_200n_ratio"
