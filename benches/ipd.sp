@@ -22,8 +22,8 @@ vsladder vdd vladder 0
 vspor vdd vpor 0
 vsdgl vdd vdgl 0
 vslock vdd vlock 0
-xcore vcore 0 en vdiv vrefd rail_ok bias_raw pbias llano_core
-xlock vlock 0 en pbias vrefd bias_raw bias_ok rearm llano_lock
+xcore vcore 0 en vdiv vrefd rail_raw bias_raw pbias llano_core
+xlock vlock 0 en pbias vrefd bias_raw rail_raw bias_ok rail_ok rearm llano_lock
 xladder vladder 0 vref en hys hys_n vdiv vrefd ref_ok llano_ladder
 xpor vpor 0 rearm por_ok llano_por
 xdgl vdgl 0 rail_ok ref_ok mask por_ok hys hys_n bod por_n llano_dgl

@@ -1,7 +1,7 @@
 * llano_afe: analog front end
 .subckt llano_afe vdd vss vref en mask bias_ok ref_ok por_ok bod por_n
-xcore vdd vss en vdiv vrefd rail_ok bias_raw pbias llano_core
-xlock vdd vss en pbias vrefd bias_raw bias_ok rearm llano_lock
+xcore vdd vss en vdiv vrefd rail_raw bias_raw pbias llano_core
+xlock vdd vss en pbias vrefd bias_raw rail_raw bias_ok rail_ok rearm llano_lock
 xladder vdd vss vref en hys hys_n vdiv vrefd ref_ok llano_ladder
 xpor vdd vss rearm por_ok llano_por
 xdgl vdd vss rail_ok ref_ok mask por_ok hys hys_n bod por_n llano_dgl
@@ -14,6 +14,7 @@ cw_hys hys vss 10f
 cw_hys_n hys_n vss 10f
 cw_pbias pbias vss 10f
 cw_bias_raw bias_raw vss 10f
+cw_rail_raw rail_raw vss 10f
 
 * estimated wire loads, nets across the macro
 cw_vref vref vss 30f

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 120 {}
+B 4 -100 -20 100 140 {}
 T {@symname} -90 -50 0 0 0.3 0.3 {}
 T {@name} -90 -70 0 0 0.2 0.2 {}
 L 4 -120 0 -100 0 {}
@@ -28,9 +28,15 @@ T {vrefd} -95 72 0 0 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=bias_in dir=in}
 T {bias_in} -95 92 0 0 0.2 0.2 {}
+L 4 -120 120 -100 120 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=rail_in dir=in}
+T {rail_in} -95 112 0 0 0.2 0.2 {}
 L 4 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=bias_ok dir=out}
 T {bias_ok} 95 -8 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=rail_ok dir=out}
+T {rail_ok} 95 32 0 1 0.2 0.2 {}
 L 4 100 20 120 20 {}
 B 5 117.5 17.5 122.5 22.5 {name=rearm dir=out}
 T {rearm} 95 12 0 1 0.2 0.2 {}
