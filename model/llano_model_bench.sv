@@ -20,8 +20,10 @@ module llano_model_bench #(
   parameter real DGL_ASSERT_NS  = 125.0,
   parameter real DGL_RELEASE_NS = 125.0,
   parameter real POR_RELEASE_V  = 1.40,
-  parameter real POR_REARM_V    = 1.18,
   parameter real POR_TAU_NS     = 2000.0,
+  parameter real POR_COLLAPSE_V = 0.40,
+  parameter real POR_LOCKOUT_V  = 1.26,
+  parameter real HEADROOM_V     = 1.32,
   parameter real REF_OK_V       = 0.5
 );
 
@@ -51,8 +53,9 @@ module llano_model_bench #(
     .RATIO_FALL(RATIO_FALL), .RATIO_RISE(RATIO_RISE), .RATIO_REF(RATIO_REF),
     .OFFSET_V(OFFSET_V), .CMP_FALL_NS(CMP_FALL_NS), .CMP_RISE_NS(CMP_RISE_NS),
     .BIAS_START_NS(BIAS_START_NS), .DGL_ASSERT_NS(DGL_ASSERT_NS),
-    .DGL_RELEASE_NS(DGL_RELEASE_NS), .POR_RELEASE_V(POR_RELEASE_V),
-    .POR_REARM_V(POR_REARM_V), .POR_TAU_NS(POR_TAU_NS), .REF_OK_V(REF_OK_V)
+    .DGL_RELEASE_NS(DGL_RELEASE_NS), .POR_RELEASE_V(POR_RELEASE_V), .POR_TAU_NS(POR_TAU_NS),
+    .POR_COLLAPSE_V(POR_COLLAPSE_V), .POR_LOCKOUT_V(POR_LOCKOUT_V), .HEADROOM_V(HEADROOM_V),
+    .REF_OK_V(REF_OK_V)
   ) dut (
     .vdd, .vref, .clk, .pd, .por_n, .bod
   );

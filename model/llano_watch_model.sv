@@ -20,10 +20,14 @@ module llano_watch_model #(
   parameter real DGL_ASSERT_NS  = 121.8,
   parameter real DGL_RELEASE_NS = 120.4,
 
-  // POR: ramp node, release and re-arm levels of the rail
+  // POR: ramp node and release level
   parameter real POR_RELEASE_V = 1.3948,
-  parameter real POR_REARM_V   = 1.1844,
-  parameter real POR_TAU_NS    = 3271.0,
+  parameter real POR_TAU_NS    = 3271.6,
+
+  // Rail levels: POR collapse in every state, lockout while armed, headroom for bias_ok
+  parameter real POR_COLLAPSE_V = 0.4043,
+  parameter real POR_LOCKOUT_V  = 1.2614,
+  parameter real HEADROOM_V     = 1.3171,
 
   // Reference detector threshold on vref
   parameter real REF_OK_V = 0.6054,
@@ -51,7 +55,11 @@ module llano_watch_model #(
   logic ok_dg = 1'b0;
   logic ok_in_last = 1'b0;
   logic rail_ok_last = 1'b0;
-  logic bias_ok = 1'b0;
+  logic bias_raw = 1'b0;
+  logic head_ok;
+  logic bias_ok;
+  logic arm = 1'b0;
+  logic lockout;
   logic ref_ok;
   logic por_ok;
   logic hys;
@@ -72,8 +80,15 @@ module llano_watch_model #(
   assign vrefd = en ? vref * RATIO_REF : vref;
   assign ref_ok = en & (vref > REF_OK_V);
 
-  // Comparator decision, brown-out without bias
-  assign rail_ok_target = bias_ok & (vdiv > vrefd + OFFSET_V);
+  // Comparator decision, brown-out without its own bias
+  assign rail_ok_target = bias_raw & (vdiv > vrefd + OFFSET_V);
+
+  // Headroom flag and the sequencer's bias_ok
+  assign head_ok = vdd > HEADROOM_V;
+  assign bias_ok = bias_raw & head_ok;
+
+  // Lockout, only while armed and enabled
+  assign lockout = arm & en & (vdd < POR_LOCKOUT_V);
 
   // Outputs
   assign ok_in = rail_ok & ref_ok;
@@ -93,8 +108,8 @@ module llano_watch_model #(
 
   // Step the analog part
   always #(STEP_NS) begin
-    // Charge the POR ramp node; a rail under the re-arm level empties it
-    if (vdd < POR_REARM_V) begin
+    // Charge the POR ramp node; a collapsed rail or the lockout empties it
+    if (vdd <= POR_COLLAPSE_V || lockout) begin
       vramp  = 0.0;
       por_ok = 1'b0;
     end else begin
@@ -105,14 +120,20 @@ module llano_watch_model #(
 
     // Start the bias after enable; it stops at once
     if (!en) begin
-      bias_ok    = 1'b0;
+      bias_raw   = 1'b0;
       bias_since = $realtime;
     end else if ($realtime - bias_since >= BIAS_START_NS)
-      bias_ok = 1'b1;
+      bias_raw = 1'b1;
+
+    // Clear the arm latch while disabled, set it on bias_ok
+    if (!en)
+      arm = 1'b0;
+    else if (bias_ok)
+      arm = 1'b1;
 
     // Delay the comparator's output; brown-out at once without bias
     inertial(rail_ok_target, CMP_RISE_NS, CMP_FALL_NS, rail_ok_last, rail_ok_since, rail_ok);
-    if (!bias_ok)
+    if (!bias_raw)
       rail_ok = 1'b0;
 
     // Deglitch rail_ok and ref_ok together

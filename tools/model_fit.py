@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["ladder", "core", "dgl", "por", "trip"]
+BLOCKS = ["ladder", "core", "dgl", "por", "lock", "trip"]
 LEVELS = ["spice/llano_afe.spice", "benches/fixtures.spice"]
 MODEL_SOURCES = ["rtl/llano_seq.sv", "model/llano_watch_model.sv", "model/llano_model_bench.sv"]
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -20,7 +20,8 @@ FIGURES = {
     "ladder": ["ratio_fall", "ratio_rise", "ratio_ref", "ref_load_ohm", "ref_ok_v"],
     "core": ["offset_v", "sweep_down_v", "sweep_up_v", "cmp_fall_ns", "cmp_rise_ns", "bias_start_ns"],
     "dgl": ["dgl_assert_ns", "dgl_release_ns"],
-    "por": ["release_v", "rearm_v", "step_delay_ns"],
+    "por": ["release_v", "collapse_v", "step_delay_ns"],
+    "lock": ["lockout_v", "headroom_v"],
     "trip": ["fall_v", "rise_v"],
     "model": ["release_v", "first_v", "por_low_at_08", "fall_v", "rise_v"],
 }
@@ -56,20 +57,20 @@ def parse_figures(text, names):
     return found
 
 
-def ramp_release(v_release, tau_ns, slope, v_rearm):
+def ramp_release(v_release, tau_ns, slope, v_collapse):
     """Rail at which the model's POR releases on a ramp of slope V/ns from 0 V.
 
-    The ramp node is held at 0 V until the rail passes v_rearm, then follows it
-    with time constant tau: v = v_rearm + s t - s tau - (v_rearm - s tau) exp(-t / tau).
+    The ramp node is held at 0 V until the rail passes v_collapse, then follows it
+    with time constant tau: v = v_collapse + s t - s tau - (v_collapse - s tau) exp(-t / tau).
     """
-    if v_release <= v_rearm:
-        raise FitError(f"release {v_release:.4f} V is not above re-arm {v_rearm:.4f} V")
+    if v_release <= v_collapse:
+        raise FitError(f"release {v_release:.4f} V is not above collapse {v_collapse:.4f} V")
 
     def node(t):
-        return v_rearm + slope * t - slope * tau_ns - (v_rearm - slope * tau_ns) * math.exp(-t / tau_ns)
+        return v_collapse + slope * t - slope * tau_ns - (v_collapse - slope * tau_ns) * math.exp(-t / tau_ns)
 
-    # Bisect on time; the node rises monotonically after re-arm
-    low, high = 0.0, (v_release - v_rearm) / slope + 50.0 * tau_ns
+    # Bisect on time; the node rises monotonically once the rail is over the collapse level
+    low, high = 0.0, (v_release - v_collapse) / slope + 50.0 * tau_ns
     if node(high) < v_release:
         raise FitError("the ramp node never reaches the release level")
     for _ in range(200):
@@ -78,7 +79,7 @@ def ramp_release(v_release, tau_ns, slope, v_rearm):
             low = middle
         else:
             high = middle
-    return v_rearm + slope * high
+    return v_collapse + slope * high
 
 
 def step_delay(v_release, tau_ns, v_step):
@@ -88,33 +89,42 @@ def step_delay(v_release, tau_ns, v_step):
     return -tau_ns * math.log(1.0 - v_release / v_step)
 
 
-def fit_por(ramp_release_v, delay_ns, v_step, slope, v_rearm):
+def fit_por(ramp_release_v, delay_ns, v_step, slope, v_collapse):
     """Release level and time constant that give the block's ramp release and step delay."""
     if delay_ns <= 0.0:
         raise FitError(f"step delay {delay_ns:.1f} ns is not positive")
-    if not v_rearm < ramp_release_v < v_step:
-        raise FitError(f"ramp release {ramp_release_v:.4f} V is outside {v_rearm:.4f} to {v_step:.4f} V")
+    if not v_collapse < ramp_release_v < v_step:
+        raise FitError(f"ramp release {ramp_release_v:.4f} V is outside {v_collapse:.4f} to {v_step:.4f} V")
 
     # Iterate on the release level; the ramp lag shrinks it by about slope * tau
     v_release = ramp_release_v
     for _ in range(100):
         tau_ns = delay_ns / -math.log(1.0 - v_release / v_step)
-        error = ramp_release(v_release, tau_ns, slope, v_rearm) - ramp_release_v
+        error = ramp_release(v_release, tau_ns, slope, v_collapse) - ramp_release_v
         v_release -= error
         if abs(error) < 1e-7:
             return v_release, tau_ns
-        if v_release <= v_rearm:
+        if v_release <= v_collapse:
             raise FitError("no release level fits the ramp and the step")
     raise FitError("the POR fit did not converge")
 
 
+def check_rail_levels(collapse_v, lockout_v, headroom_v):
+    """The collapse level must sit under the lockout, and the lockout under the headroom level."""
+    if not collapse_v < lockout_v:
+        raise FitError(f"collapse {collapse_v:.4f} V is not under lockout {lockout_v:.4f} V")
+    if not lockout_v < headroom_v:
+        raise FitError(f"lockout {lockout_v:.4f} V is not under headroom {headroom_v:.4f} V")
+
+
 def model_parameters(blocks):
     """Model parameters from the block figures."""
-    ladder, core, dgl, por = blocks["ladder"], blocks["core"], blocks["dgl"], blocks["por"]
+    ladder, core, dgl, por, lock = blocks["ladder"], blocks["core"], blocks["dgl"], blocks["por"], blocks["lock"]
     if not ladder["ratio_rise"] < ladder["ratio_fall"]:
         raise FitError("the rising tap is not under the falling tap")
+    check_rail_levels(por["collapse_v"], lock["lockout_v"], lock["headroom_v"])
     v_release, tau_ns = fit_por(por["release_v"], por["step_delay_ns"], blocks["vdd"],
-                                blocks["vdd"] / RAMP_NS, por["rearm_v"])
+                                blocks["vdd"] / RAMP_NS, por["collapse_v"])
     return {
         "RATIO_FALL": ladder["ratio_fall"],
         "RATIO_RISE": ladder["ratio_rise"],
@@ -126,8 +136,10 @@ def model_parameters(blocks):
         "DGL_ASSERT_NS": dgl["dgl_assert_ns"],
         "DGL_RELEASE_NS": dgl["dgl_release_ns"],
         "POR_RELEASE_V": v_release,
-        "POR_REARM_V": por["rearm_v"],
         "POR_TAU_NS": tau_ns,
+        "POR_COLLAPSE_V": por["collapse_v"],
+        "POR_LOCKOUT_V": lock["lockout_v"],
+        "HEADROOM_V": lock["headroom_v"],
         "REF_OK_V": ladder["ref_ok_v"],
         "REF_LOAD_OHM": ladder["ref_load_ohm"],
         "VDD": blocks["vdd"],

@@ -45,35 +45,89 @@ def test_step_delay_known_answer():
 
 
 def test_ramp_release_known_answer():
-    # Long after re-arm the node lags the rail by slope * tau: 1.400 V + 1 mV
+    # Long after the collapse level the node lags the rail by slope * tau: 1.400 V + 1 mV
     assert model_fit.ramp_release(1.4, 1000.0, 1.0e-6, 1.0) == pytest.approx(1.401, abs=1e-9)
+
+
+def test_ramp_release_starts_at_the_collapse_level():
+    # With slope * tau at 0.1 V the release solves 1.4 = v - 0.1 - (v_collapse - 0.1) exp(-(v - v_collapse) / 0.1)
+    early = model_fit.ramp_release(1.4, 100.0e3, 1.0e-6, 0.7)
+    late = model_fit.ramp_release(1.4, 100.0e3, 1.0e-6, 1.0)
+    assert early == pytest.approx(1.5002, abs=1e-4)
+    assert late == pytest.approx(1.5057, abs=1e-4)
+
+
+def test_ramp_release_from_a_por_that_never_collapses():
+    # A collapse level of 0 V starts the node with the ramp, 1 mV behind at slope * tau
+    assert model_fit.ramp_release(1.4, 1000.0, 1.0e-6, 0.0) == pytest.approx(1.401, abs=1e-9)
+
+
+def test_ramp_release_rejects_release_under_collapse():
+    with pytest.raises(model_fit.FitError, match="not above collapse"):
+        model_fit.ramp_release(0.6, 1000.0, 1.0e-6, 0.7)
 
 
 def test_fit_por_recovers_release_and_tau():
     slope = 1.8 / 1.0e6
-    ramp = model_fit.ramp_release(1.40, 3000.0, slope, 1.18)
+    ramp = model_fit.ramp_release(1.40, 3000.0, slope, 0.70)
     delay = model_fit.step_delay(1.40, 3000.0, 1.8)
-    release, tau = model_fit.fit_por(ramp, delay, 1.8, slope, 1.18)
+    release, tau = model_fit.fit_por(ramp, delay, 1.8, slope, 0.70)
     assert release == pytest.approx(1.40, abs=1e-6)
     assert tau == pytest.approx(3000.0, rel=1e-5)
 
 
 def test_fit_por_tells_tau_apart_from_twice_tau():
     slope = 1.8 / 1.0e6
-    ramp = model_fit.ramp_release(1.40, 3000.0, slope, 1.18)
-    release, tau = model_fit.fit_por(ramp, 2.0 * model_fit.step_delay(1.40, 3000.0, 1.8), 1.8, slope, 1.18)
+    ramp = model_fit.ramp_release(1.40, 3000.0, slope, 0.70)
+    release, tau = model_fit.fit_por(ramp, 2.0 * model_fit.step_delay(1.40, 3000.0, 1.8), 1.8, slope, 0.70)
     assert tau == pytest.approx(6000.0, rel=0.01)
     assert release < 1.40
 
 
-def test_fit_por_rejects_release_under_rearm():
-    with pytest.raises(model_fit.FitError):
-        model_fit.fit_por(1.10, 4000.0, 1.8, 1.8e-6, 1.18)
+def test_fit_por_rejects_release_under_collapse():
+    with pytest.raises(model_fit.FitError, match="outside"):
+        model_fit.fit_por(0.65, 4000.0, 1.8, 1.8e-6, 0.70)
 
 
 def test_fit_por_rejects_negative_delay():
     with pytest.raises(model_fit.FitError, match="not positive"):
-        model_fit.fit_por(1.40, -5.0, 1.8, 1.8e-6, 1.18)
+        model_fit.fit_por(1.40, -5.0, 1.8, 1.8e-6, 0.70)
+
+
+# Collapse, lockout and headroom levels
+def test_parse_reads_the_lock_deck():
+    text = "Circuit: model bench: lock\nlockout_v = 1.21034\nheadroom_v = 1.26871\nngspice-45 done\n"
+    assert model_fit.parse_figures(text, model_fit.FIGURES["lock"]) == {"lockout_v": 1.21034, "headroom_v": 1.26871}
+
+
+def test_parse_rejects_a_lock_deck_without_headroom():
+    with pytest.raises(model_fit.FitError, match="missing headroom_v"):
+        model_fit.parse_figures("lockout_v = 1.21\n", model_fit.FIGURES["lock"])
+
+
+def test_parse_rejects_a_por_deck_with_the_old_rearm_figure():
+    text = "release_v = 1.41\nrearm_v = 0.71\nstep_delay_ns = 4500\n"
+    with pytest.raises(model_fit.FitError, match="missing collapse_v"):
+        model_fit.parse_figures(text, model_fit.FIGURES["por"])
+
+
+def test_rail_levels_accept_the_right_order():
+    model_fit.check_rail_levels(0.70, 1.20, 1.26)
+
+
+def test_rail_levels_reject_collapse_over_lockout():
+    with pytest.raises(model_fit.FitError, match="collapse 1.2000 V is not under lockout 0.7000 V"):
+        model_fit.check_rail_levels(1.20, 0.70, 1.26)
+
+
+def test_rail_levels_reject_lockout_over_headroom():
+    with pytest.raises(model_fit.FitError, match="lockout 1.2600 V is not under headroom 1.2000 V"):
+        model_fit.check_rail_levels(0.70, 1.26, 1.20)
+
+
+def test_rail_levels_reject_equal_levels():
+    with pytest.raises(model_fit.FitError, match="not under headroom"):
+        model_fit.check_rail_levels(0.70, 1.20, 1.20)
 
 
 # Figures of the bench
@@ -105,16 +159,43 @@ def test_figures_fail_the_margin_when_por_n_is_high_at_08():
     assert figures["por_margin_mv"] == pytest.approx(-850.0)
 
 
+BLOCKS = {
+    "vdd": 1.8, "vref": 1.2,
+    "ladder": {"ratio_fall": 0.370, "ratio_rise": 0.364, "ratio_ref": 0.5, "ref_load_ohm": 1.2e6, "ref_ok_v": 0.6},
+    "core": {"offset_v": 0.0, "cmp_fall_ns": 200.0, "cmp_rise_ns": 200.0, "bias_start_ns": 50.0},
+    "dgl": {"dgl_assert_ns": 120.0, "dgl_release_ns": 120.0},
+    "por": {"release_v": 1.4, "collapse_v": 0.70, "step_delay_ns": 4800.0},
+    "lock": {"lockout_v": 1.20, "headroom_v": 1.26},
+}
+
+
 def test_parameters_reject_swapped_taps():
-    blocks = {
-        "vdd": 1.8, "vref": 1.2,
-        "ladder": {"ratio_fall": 0.364, "ratio_rise": 0.370, "ratio_ref": 0.5, "ref_load_ohm": 1.2e6, "ref_ok_v": 0.6},
-        "core": {"offset_v": 0.0, "cmp_fall_ns": 200.0, "cmp_rise_ns": 200.0, "bias_start_ns": 50.0},
-        "dgl": {"dgl_assert_ns": 120.0, "dgl_release_ns": 120.0},
-        "por": {"release_v": 1.4, "rearm_v": 1.18, "step_delay_ns": 4800.0},
-    }
+    ladder = {**BLOCKS["ladder"], "ratio_fall": 0.364, "ratio_rise": 0.370}
     with pytest.raises(model_fit.FitError, match="rising tap"):
-        model_fit.model_parameters(blocks)
+        model_fit.model_parameters({**BLOCKS, "ladder": ladder})
+
+
+def test_parameters_carry_each_rail_level_to_its_own_name():
+    parameters = model_fit.model_parameters(BLOCKS)
+    assert parameters["POR_COLLAPSE_V"] == 0.70
+    assert parameters["POR_LOCKOUT_V"] == 1.20
+    assert parameters["HEADROOM_V"] == 1.26
+    assert "POR_REARM_V" not in parameters
+
+
+def test_parameters_fit_the_por_from_the_collapse_level():
+    # The fitted node must give back the block's ramp release when held until the collapse level
+    parameters = model_fit.model_parameters(BLOCKS)
+    ramp = model_fit.ramp_release(parameters["POR_RELEASE_V"], parameters["POR_TAU_NS"], 1.8e-6, 0.70)
+    assert ramp == pytest.approx(1.4, abs=1e-6)
+    assert model_fit.step_delay(parameters["POR_RELEASE_V"], parameters["POR_TAU_NS"], 1.8) == pytest.approx(4800.0)
+
+
+def test_parameters_reject_levels_out_of_order():
+    for por, lock in [({**BLOCKS["por"], "collapse_v": 1.22}, BLOCKS["lock"]),
+                      (BLOCKS["por"], {"lockout_v": 1.30, "headroom_v": 1.26})]:
+        with pytest.raises(model_fit.FitError, match="is not under"):
+            model_fit.model_parameters({**BLOCKS, "por": por, "lock": lock})
 
 
 # The model bench in Icarus, on parameters with a known trip
@@ -123,7 +204,8 @@ IDEAL = {
     "RATIO_FALL": 0.375, "RATIO_RISE": 0.36, "RATIO_REF": 0.5, "OFFSET_V": 0.0,
     "CMP_FALL_NS": 0.0, "CMP_RISE_NS": 0.0, "BIAS_START_NS": 50.0,
     "DGL_ASSERT_NS": 0.0, "DGL_RELEASE_NS": 0.0,
-    "POR_RELEASE_V": 1.4, "POR_REARM_V": 1.18, "POR_TAU_NS": 3000.0, "REF_OK_V": 0.6,
+    "POR_RELEASE_V": 1.4, "POR_TAU_NS": 3000.0, "POR_COLLAPSE_V": 0.7, "POR_LOCKOUT_V": 1.18,
+    "HEADROOM_V": 1.25, "REF_OK_V": 0.6,
 }
 
 def test_model_trips_at_the_ladder_ratio(tmp_path):
@@ -132,6 +214,25 @@ def test_model_trips_at_the_ladder_ratio(tmp_path):
     assert figures["fall_v"] == pytest.approx(1.6000, abs=5e-5)
     assert figures["rise_v"] == pytest.approx(0.6 / 0.36, abs=5e-5)
     assert figures["por_low_at_08"] == 1
+
+
+def test_model_releases_the_por_from_the_collapse_level(tmp_path):
+    # A 100 us ramp node starts charging at 0.7 V and releases at 1.584 V on the 1 ms ramp, 68 mV
+    # under a node held until 1.18 V
+    figures = model_fit.simulate_model({**IDEAL, "POR_TAU_NS": 100.0e3}, tmp_path)
+    assert figures["release_v"] == pytest.approx(1.5838, abs=5e-4)
+    assert figures["release_v"] == pytest.approx(model_fit.ramp_release(1.4, 100.0e3, 1.8e-6, 0.7), abs=5e-4)
+
+
+def test_model_follows_the_headroom_level(tmp_path):
+    # Headroom at 1.68 V, over the 1.667 V rising trip: the 20 settle cycles start only at 1.68 V
+    # and add about 4 mV on the ramp, and on the sweep the mask rises at 1.68 V, 80 mV over the trip
+    low = model_fit.simulate_model(IDEAL, tmp_path)
+    high = model_fit.simulate_model({**IDEAL, "HEADROOM_V": 1.68}, tmp_path)
+    assert low["first_v"] < 1.675
+    assert low["fall_v"] == pytest.approx(1.6000, abs=5e-5)
+    assert 1.680 < high["first_v"] < 1.690
+    assert high["fall_v"] == pytest.approx(1.68, abs=1e-3)
 
 
 def test_model_offset_and_delay_move_the_trip(tmp_path):
