@@ -332,6 +332,7 @@ module llano_watch_tb;
   real low_trip;
   real nominal_trip;
   real measured;
+  real middle;
   int  unknowns_before;
 
   initial begin
@@ -340,14 +341,15 @@ module llano_watch_tb;
     // Take the levels from the model's parameters
     settle_cycles = dut.sequencer.SETTLE_CYCLES;
     step = dut.STEP_NS;
-    rearm_v = dut.POR_REARM_V;
+    rearm_v = dut.POR_LOCKOUT_V;
+    middle = 0.5 * (dut.POR_LOCKOUT_V + dut.HEADROOM_V);
     por_delay = -dut.POR_TAU_NS * $ln(1.0 - dut.POR_RELEASE_V / VDD);
     set_reference(VREF_SOURCE);
     nominal_trip = fall_trip;
     $display("macro testbench: rail %.2f V, reference %.3f V through %.0f Ohm, falling trip %.4f V, rising trip %.4f V",
              VDD, VREF_SOURCE, REF_SOURCE_OHM, fall_trip, rise_trip);
-    $display("      POR re-arm %.4f V, release %.4f V, %.3f us after a step to %.2f V",
-             rearm_v, dut.POR_RELEASE_V, por_delay / 1000.0, VDD);
+    $display("      POR lockout %.4f V, collapse %.4f V, headroom %.4f V, release %.4f V, %.3f us after a step to %.2f V",
+             rearm_v, dut.POR_COLLAPSE_V, dut.HEADROOM_V, dut.POR_RELEASE_V, por_delay / 1000.0, VDD);
 
     // Reset the sequencer on the first clock edge
     @(posedge clk);
@@ -363,7 +365,7 @@ module llano_watch_tb;
     check_ramp("1 ms ramp", 1.0e6);
 
     // Sag the rail in RUN
-    $display("sags in RUN: to 0.80 V, 1.30 V, 1.55 V, and a dip above the falling trip");
+    $display("sags in RUN: to 0.80 V, %.3f V, 1.55 V, and a dip above the falling trip", middle);
     check_run("sag to 0.80 V");
     clear_logs();
     ramp(0.8, 1000.0);
@@ -384,7 +386,19 @@ module llano_watch_tb;
     check("sag to 0.80 V: por_n high within the POR delay and 5 us of the rail's return",
           por_n === 1'b1 && bod === 1'b0 && por_log.first_rise - from <= por_delay + WAKE_LIMIT);
 
-    check_sag("sag to 1.30 V", 1.30);
+    // Sag between the lockout and the headroom level: bias_ok falls, no reset
+    check_run("sag under headroom");
+    clear_logs();
+    ramp(middle, 2000.0);
+    #5000;
+    from = $realtime;
+    ramp(VDD, 2000.0);
+    #(WAKE_LIMIT + 2000.0);
+    check("sag under headroom: bod asserted within 1 us of the falling trip",
+          bod_log.rises == 1 && below_fall >= 0.0 && bod_log.first_rise - below_fall <= BOD_LIMIT);
+    check("sag under headroom: mask rises and en stays high, no reset",
+          mask_log.rises == 1 && mask_log.falls == 1 && en_log.falls == 0 && below_rearm < 0.0);
+    check_wake("sag under headroom", from);
     check_sag("sag to 1.55 V", 1.55);
 
     check_run("dip above the falling trip");
