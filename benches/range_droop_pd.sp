@@ -5,8 +5,8 @@ range_droop_pd: wake at the end of a droop inside the operating range in power-d
 .include benches/fixtures.spice
 
 * rail at the top of the range, with droops to the bottom from 20 us
-* Two cases of the six keep the run near 150 s of CPU at tt: 2 ns edges held
-* 100 ns and 5 us. The fastest fall stresses the POR's rate detection most, the
+* Two cases of the six keep the run to about 40 us: 2 ns edges held 100 ns
+* and 5 us. The fastest fall stresses the POR's rate detection most, the
 * shortest hold leaves the least time to recharge a capacitor that it empties
 * before the wake, and the longest hold stresses a level or a leakage path.
 * The other edges are left to range_droop, whose power-down front end meets

@@ -10,8 +10,9 @@ range_droop_run: whole macro in RUN through droops inside the operating range
 * settled, and each droop starts about 8 us after the last one ends, because
 * a droop pulls the held node down and leaves the next one short of it for
 * several us. Either way a droop can miss a re-arm that it would cause alone
-* (ff_hot, front end alone: held 4 us after the ramp and 0.6 us after another
-* droop, re-armed 6 us after the ramp and 5 us after another droop).
+* (the earlier POR with a dip detector, ff_hot, front end alone: held 4 us
+* after the ramp and 0.6 us after another droop, re-armed 6 us after the ramp
+* and 5 us after another droop).
 .param vtop = 1.98
 .param vlow = 1.71
 .param edge = 2n
