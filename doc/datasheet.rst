@@ -43,7 +43,12 @@ low, the rail ladder uses its falling tap (60 of 162), and otherwise its
 rising tap (59 of 162), which gives the hysteresis. The deglitch block
 filters rail_ok and ref_ok for about 120 ns and forms the outputs. A
 reference-free POR (an RC ramp into a Schmitt trigger) holds the sequencer in
-reset until the rail can carry logic. The sequencer enables the bias, waits
+reset until the rail can carry logic. The lock block (llano_lock) holds a
+replica of one half of the comparator: its bias_ok, which the sequencer
+reads, needs both bias current and a rail above the comparator's headroom
+level, the comparator's output reaches the deglitch only while bias_ok is
+high, and its lockout empties the POR capacitor when the rail falls under
+the lockout level in RUN. The sequencer enables the bias, waits
 for bias_ok and ref_ok, counts 20 cycles of the 10 MHz clock and then drops
 the mask. A clock gate at its clock pin passes the clock only while one of
 its flops would change, so the clock stands still in RUN and in power-down.
@@ -59,8 +64,8 @@ its flops would change, so the clock stands still in RUN and in power-down.
      - por_ok and not bod
 
 The reset is held first by the POR, then by the sequencer's mask, then by
-the comparator. The comparator's output defaults to brown-out whenever its
-bias or headroom is missing, and in power-down the rail ladder is cut at its
+the comparator. The front end's rail_ok defaults to brown-out whenever the
+bias or the headroom is missing, and in power-down the rail ladder is cut at its
 top, so its taps rest at vss while the reference tap rests at vref.
 
 Ports
@@ -401,11 +406,21 @@ Power-on reset
 --------------
 
 The POR releases por_ok when its RC ramp reaches the Schmitt trigger's
-threshold, and re-arms (empties the ramp and resets the sequencer) when the
-rail falls under its re-arm level. Both levels depend on the corner and on
-the rail's rate of change. The figures below come from the POR block run of
-the model bench in the sign-off run of the results (a 1 ms ramp to vdd, then
-a 10 mV/us fall), and from ``make por-rates`` (POR alone, schematic).
+threshold. Two circuits re-arm it (empty the ramp and reset the sequencer):
+
+* a collapse detector in the POR, with no bias, armed in every state, which
+  fires when the rail falls about 1 V below the peak held on a small
+  capacitor faster than that capacitor can follow;
+* the lockout in the lock block, armed once bias_ok has risen in the current
+  wake and disarmed as en falls, which fires when the rail falls under the
+  lockout level.
+
+The headroom level sits above the lockout, so the sequencer holds SETTLE,
+with the mask raised, on any rail between the POR's release and the headroom
+level, and a rail that lingers there never releases por_n. The figures below
+come from the por bench (front end armed as in RUN, 1 ms ramp, then a
+10 mV/us fall) in the sign-off run of the results, and from
+``make por-rates`` (front end armed, and the POR alone, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -417,47 +432,39 @@ a 10 mV/us fall), and from ``make por-rates`` (POR alone, schematic).
    * - Release, 1 ms ramp
      - 1.401 V
      - 1.514 V
-     - 1.182 V
-   * - Re-arm, 10 mV/us fall
-     - 1.184 V
-     - 1.075 V
-     - 1.047 V
-   * - Re-arm, 1 mV/us fall
-     - 0.994 V
-     - 1.167 V
-     - 1.004 V
-   * - Re-arm, 1000 mV/us fall
-     - 1.188 V
-     - 0.836 V
-     - 1.677 V
-   * - Delay after a 100 ns step to vdd
-     - 4.9 us
-     - 10.6 us
-     - 2.1 us
+     - 1.172 V
+   * - Headroom level, 10 mV/us fall
+     - 1.317 V
+     - 1.439 V
+     - 1.145 V
+   * - Lockout, 10 mV/us fall
+     - 1.261 V
+     - 1.384 V
+     - 1.031 V
+   * - Lockout, 1 mV/us fall
+     - 1.263 V
+     - 1.386 V
+     - 1.030 V
+   * - Lockout, 100 mV/us fall
+     - 1.236 V
+     - 1.358 V
+     - 0.988 V
+   * - Lockout, 1000 mV/us fall
+     - 1.094 V
+     - 1.204 V
+     - 0.597 V (collapse detector)
    * - Outage to 0 V, 10 ns edges, 10 ns at 0 V
      - re-armed
      - re-armed
      - re-armed
-   * - Droop to 1.6 V for 20 ns
-     - held
-     - held
-     - re-armed
-   * - Droop to 1.5 V for 100 ns
-     - held
-     - held
-     - re-armed
-   * - Droop to 1.3 V for 1 us
-     - re-armed
-     - held
-     - re-armed
 
-An outage to 0 V re-arms the POR at every corner even when it lasts only
-10 ns, the shortest that was run: a low-Vt pfet empties the ramp as soon as
-the rail collapses. Once re-armed, the macro runs its whole wake again after
-the rail returns, so por_n stays low for the POR's delay plus the wake
-(about 7 us at tt). A droop that stays above the re-arm level keeps the
-sequencer in RUN, and por_n then follows the comparator alone.
-
+The lockout misses its 1.0 V floor on falls of 100 mV/us and faster at
+ff_hot, which stays on the pending list. A droop from 1.98 V to 1.71 V with
+edges of 2, 5 or 20 ns, held for 20 ns, 100 ns, 500 ns or 5 us, re-arms
+neither circuit at any corner, in RUN or in power-down (range_droop rows).
+An outage to 0 V from RUN, falling in 5 ns or 100 ns, re-arms the POR at
+every corner, and the macro then runs its whole wake from OFF (outage row).
+Once re-armed, por_n stays low for the POR's delay plus the wake.
 
 Sequencer power-down current
 ----------------------------
@@ -566,7 +573,8 @@ are real inputs. Its parameters default to the tt fit; the model bench
 (``make model``) prints the fit at each corner.
 
 The model bench simulates the ladder, the comparator core (extracted),
-the deglitch block and the POR at the corner, fits the parameters below,
+the deglitch block, the POR and the armed front end at the corner, fits the
+parameters below,
 runs the model on a 1 ms ramp and on the trip bench's 1 mV/us sweep, and
 compares its falling trip with a transistor run of the front end on the
 same sweep (sign-off run of the results):
@@ -618,17 +626,27 @@ same sweep (sign-off run of the results):
      - POR release level of the ramp node
      - 1.395 V
      - 1.506 V
-     - 1.178 V
-   * - POR_REARM_V
-     - POR re-arm level
-     - 1.184 V
-     - 1.075 V
-     - 1.047 V
+     - 1.167 V
+   * - POR_COLLAPSE_V
+     - Rail under which the POR empties in any state, 10 mV/us fall
+     - 0.404 V
+     - 0.476 V
+     - 0 V (follows the rail)
+   * - POR_LOCKOUT_V
+     - Rail under which the POR empties while the lockout is armed
+     - 1.261 V
+     - 1.384 V
+     - 1.031 V
+   * - HEADROOM_V
+     - Rail over which bias_ok reports headroom
+     - 1.317 V
+     - 1.439 V
+     - 1.145 V
    * - POR_TAU_NS
      - POR ramp time constant
      - 3.27 us
      - 4.99 us
-     - 2.35 us
+     - 2.38 us
    * - REF_OK_V
      - ref_ok threshold on vref
      - 0.605 V

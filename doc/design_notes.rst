@@ -1446,3 +1446,214 @@ the droops failed (same runs, POR alone):
 An absolute level that holds at every rate needs a detector with a bias
 current of its own, which the POR's budget of leakage only does not allow.
 The rate and droop misses stay on the pending list.
+
+The split re-arm below replaces this detector. The table and the three
+attempts above describe the circuit before the split.
+
+POR re-arm split in two
+-----------------------
+
+The old re-arm reacted to the discharge current of hold, which sits a few
+hundred millivolts under the rail's peak, so it read a fast fall, not a
+level, and droops inside the operating range re-armed the POR at ff_hot. The
+re-arm is now split in two.
+
+The collapse detector in llano_por has no bias. An lvt pfet (4/0.5) from
+hold, with its gate on the rail, works against a long nfet (0.42/8) whose
+gate is also on the rail, and their common drain drives the existing dump
+devices. The pfet wins only when the rail has fallen far below hold faster
+than hold can follow through the pfet, so it reads a collapse and draws no
+current in any state. hold sits 0.24 V (tt), 0.32 V (ss_cold) and 0.25 V
+(ff_hot) under a 1.98 V rail. A probe of the POR alone (four sizes of the
+pair, outside CI) set the sizes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, from 1.98 V
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Droops to 1.71 V, 2 ns edges for 500 ns and 5 us, 5 ns edges for 100 ns
+     - held
+     - held
+     - held
+   * - Fall in 10 ns to 1.1 V, held 1 us
+     - held
+     - held
+     - held
+   * - Fall in 10 ns to 1.0 V, held 1 us
+     - re-armed
+     - held
+     - re-armed
+   * - Outage, 100 ns fall
+     - re-armed
+     - re-armed
+     - re-armed
+   * - Fall at 1 V/us, rail at re-arm
+     - 0.68 V
+     - 0.74 V
+     - 0.61 V
+
+The detector therefore fires on a fall of about 1 V, not the 0.6 V first
+planned, because hold already sits up to 0.32 V under the rail. A fall that
+stops above 1.0 V is left to the lockout, and in power-down, where the
+lockout is disarmed, the flops keep their state down to 0.55 V. On a slow
+fall with the lockout disarmed, hold follows the rail down, and the detector
+fires only near the bottom: 0.40 V at tt and 0.48 V at ss_cold on the model
+bench's 10 mV/us fall, while at ff_hot por_ok follows the rail to 0 V
+(model bench, POR alone). The return from such a fall was not run.
+
+The lockout in llano_lock is biased from llano_bias. Two replicas of one
+half of the comparator (a tail unit on pbias, an lvt pair device at vrefd)
+each feed a tap node against nfet sinks on a local nbias, which a third
+pfet unit sets: nine tenths of a unit for the headroom tap and eight tenths
+for the lockout tap. The headroom flag gates bias_ok. A latch that bias_ok
+sets and en low clears arms the lockout, so it is armed only once the
+headroom has been met in the current SETTLE, and en falling ends rearm at
+once, before the bias and the taps fall back to their default. rearm empties
+the POR capacitor, pulls release_n up and por_ok low.
+
+Comparator headroom and the two taps
+------------------------------------
+
+The comparator needs its tail saturated: the tail node sits at 1.011 V (tt),
+1.136 V (ss_cold) and 0.836 V (ff_hot) with both inputs at 0.600 V, and the
+tail's Vds,sat is 0.120, 0.106 and 0.149 V, so it needs a rail of 1.131,
+1.242 and 0.985 V (schematic core, probe outside CI). The replica runs at
+about ten times the pair's current density, so its Vsg, and with it the
+level, sits above that need. The por bench (front end armed, 10 mV/us fall)
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator need
+     - 1.131 V
+     - 1.242 V
+     - 0.985 V
+   * - Headroom level (bias_ok falls)
+     - 1.317 V
+     - 1.439 V
+     - 1.145 V
+   * - Lockout level (por_ok falls)
+     - 1.261 V
+     - 1.384 V
+     - 1.031 V
+   * - POR release, 1 ms ramp
+     - 1.401 V
+     - 1.514 V
+     - 1.172 V
+
+The headroom level is 186, 197 and 160 mV over the need, and at least 181 mV
+under the falling trip. The lockout is at least 1.0 V and 139, 130 and
+141 mV under the release.
+
+Four designs of the lockout failed on the way (probes of the POR, the lock
+block and the schematic core, outside CI):
+
+1. The first flags defaulted to a low rail through 0.42/15 pfets with their
+   gates on vss. Each drew about 0.5 uA, more than the 0.2 uA reference it
+   was meant to lose to, and both flags read a low rail at every rail. The
+   default now comes from bias_in through an inverter.
+2. With the replica's current mirrored into taps against pfet references on
+   pbias, the lockout fell below 1.0 V at tt on a 10 mV/us fall: the tap
+   node moved only slowly with the rail, and the POR's Schmitt trigger,
+   whose pfets are weak at a 1 V rail, took 0.4 to 7 us to flip once the
+   capacitor was empty. rearm now also pulls release_n up and por_ok low.
+3. The same taps read a good rail on falls of 100 and 1000 mV/us at ff_hot:
+   pbias lags a fast fall, every pfet on it loses current together, and the
+   ratio that the taps compare holds. Shorter mirror devices did not help
+   (L = 1 and 2 um against 4 um). The taps now compare the replica's current
+   against nfet sinks referred to vss, which hold during the fall, so a fast
+   fall reads as a low rail.
+4. That circuit still misses the fastest rates at ff_hot (below), which
+   stays on the pending list.
+
+``make por-rates`` runs the front end armed as in RUN, and the POR alone, on
+falls of 1, 10, 100 and 1000 mV/us (one run at each corner of the circuit
+before the output gate of the next section, which does not touch the POR or
+the taps):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fall rate
+     - tt, lockout
+     - ss_cold, lockout
+     - ff_hot, lockout
+   * - 1 mV/us
+     - 1.263 V
+     - 1.386 V
+     - 1.030 V
+   * - 10 mV/us
+     - 1.260 V
+     - 1.382 V
+     - 1.025 V
+   * - 100 mV/us
+     - 1.236 V
+     - 1.358 V
+     - 0.988 V
+   * - 1000 mV/us
+     - 1.094 V
+     - 1.204 V
+     - 0.597 V
+   * - Window (1.0 V to release less 0.1 V)
+     - 1.0 to 1.301 V
+     - 1.0 to 1.414 V
+     - 1.0 to 1.072 V
+
+At 1000 mV/us at ff_hot por_ok falls only when the collapse detector fires.
+The outages of 10, 50 and 200 ns at 0 V re-arm the POR alone at every corner.
+
+Comparator output at a low rail
+-------------------------------
+
+With en rising on a rail held at 0.9 to 1.5 V and the reference tap settling
+from vref, the comparator reported a good rail at every level and corner: at
+tt for 0.4 us at 1.5 V and for 21 us at 0.9 V (failsafe bench, circuit
+before the gate). From 1.1 V up it does so while vrefd lies above the rail
+less the pair's Vsg, and at 1.0 V and under the tail has no headroom even
+once vrefd has settled. The first stage's large pair builds d1 more slowly
+than the second stage's loads pull o2 up. The comparator is part of the
+drawn core, so the front end now passes rail_ok on only while the lock
+block's bias_ok is high, which needs both bias current and headroom. The
+headroom replica's gate is on vrefd as well, so the flag stays low while the
+tap is above the rail less the replica's Vsg. With the gate in a probe of
+the failsafe deck, rail_ok stayed under 0.0004 of the rail at every held
+level and corner.
+
+This also removes the slow-ramp failure below: on a 0.2 s ramp the POR still
+releases near 1.0 V, but bias_ok stays low under the headroom level, so the
+sequencer holds SETTLE with the mask raised, and rail_ok stays low.
+
+The enable kick of the low-rail lockout section is gone with the gate: with
+en following por_ok through a bench buffer alone, on rails held at 1.25,
+1.33 and 1.40 V with the POR capacitor started at the rail, rail_ok stayed
+under 3e-6 of the rail at every corner (probe of the front end, outside CI),
+because rail_ok passes only once bias_ok has risen, at least 0.5 us after en.
+
+Range droops
+------------
+
+The droop decks first put their droops 0.5 us apart and passed at ff_hot on
+the old POR. A droop pulls hold down, and hold takes several microseconds to
+recover, so a droop that followed another was held where the same droop
+alone re-armed the POR (front end alone, ff_hot). The first droop of the
+power-down deck also came 4 us after the ramp, while hold was still
+settling. Every droop deck now starts at 20 us and leaves at least 8 us
+between droops, so the whole-macro deck in RUN is split into one run an edge.
+On the old POR the short bench then failed at ff_hot for every hold of
+100 ns or longer, in RUN and in power-down, which is wider than the two cases
+that the plan names. In power-down a re-armed POR added about 2.2 us to the
+wake (4.71 us at ff_hot), still under the 5 us limit, so only the short
+bench's power-down front end catches a re-arm there.
+
+The wake grew from 2.51 us to 3.11 to 3.51 us with the lock block, because
+the sequencer's settle count now starts when the headroom flag rises, after
+the sink bias nbias has charged (range_droop_pd, one run at each corner on
+the first lock block).

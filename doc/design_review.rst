@@ -5,9 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and who worked concrete cases by hand. A second
 reading of the plan added the cases R9 to R12, and a review of the plan for
 the drawn core, the low-rail lockout, the model and the clock gating added
-R13 to R16. The review of the fourth-stage plan added R17 to R27, of which
-this table keeps those that the sequencer's clock gate and its co-simulated
-view answer (R18 and R22 to R26); the others wait on the level-held reset.
+R13 to R16. The review of the fourth-stage plan added R17 to R27, which the
+sequencer's clock gate, its co-simulated view and the level-held reset
+answer.
 This table keeps each finding,
 how serious it is, what was changed, and the bench that now covers it. Rows of
 the project's own configuration are named as ``bench.figure``.
@@ -163,6 +163,22 @@ the project's own configuration are named as ``bench.figure``.
        g5v0d10v5 switches and a level-shifted enable, selected at the
        comparator's input.
      - Nothing yet: it is later work.
+   * - R17
+     - A lockout armed by the sequencer's state deadlocks every wake: in
+       SETTLE the bias needs about 0.5 us to leave zero current, a detector
+       at its "rail low" default meanwhile empties the POR, and the
+       sequencer falls back to OFF.
+     - Serious
+     - The lockout is armed by a latch in llano_lock that bias_ok sets and
+       en low clears. bias_ok is llano_bias's own current sense and the
+       headroom flag together, so the lockout arms only after the headroom
+       has been met in the current SETTLE. rearm includes en, so en falling
+       ends it before the bias and the taps fall to their default. The
+       collapse detector has no arming at all.
+     - ``macro`` and ``power`` benches (power-up and wakes) at every corner,
+       ``held_rail``, and the ``por`` bench, whose front end arms as in RUN
+       (row por_reset). The planted fault ``lock_sink_count`` puts the
+       lockout at the headroom level and is caught there.
    * - R18
      - The co-simulated sequencer cannot fail the low-rail decks: a constant
        bridge threshold reads a por_ok released near 0.9 V as low, Verilog
@@ -180,6 +196,42 @@ the project's own configuration are named as ``bench.figure``.
        views, side by side (design notes); the ``retention`` and
        ``cosim_restart`` benches; the unknown flag that every co-simulated
        deck fails on.
+   * - R19
+     - With a leakage detector disarmed in RUN, a fast outage does not re-arm
+       the POR: a detector on 0.5 uA cannot empty 2 pF while a 100 ns fall
+       passes 1.05 to 0.6 V.
+     - Serious
+     - A bias-free collapse detector in llano_por, powered from hold, is
+       armed in every state. It fires on a fall of about 1 V below hold, so
+       a droop to 1.71 V from 1.98 V stays well short of it.
+     - ``outage`` bench: falls from RUN to 0 V in 5 ns and in 100 ns at every
+       corner on the co-simulated view, each followed by a wake from OFF
+       (row outage); ``make por-rates`` (outages of 10, 50 and 200 ns).
+   * - R20
+     - A droop to 1.71 V in power-down that re-arms the POR makes the next
+       wake wait for the POR, about 5.8 us at ff_hot.
+     - Moderate
+     - No droop within 1.71 to 1.98 V re-arms the POR in any state: the
+       collapse detector needs about a 1 V fall, and the lockout sits at
+       1.4 V or under.
+     - ``range_droop`` (front end in RUN and in power-down, twelve droops),
+       ``range_droop_run`` (whole macro in RUN) and ``range_droop_pd`` (a
+       wake with pd falling at the end of a droop), at every corner.
+   * - R21
+     - One level cannot set both the lockout and the headroom condition: where
+       the POR releases at 1.18 V the lockout must sit at or under 1.08 V,
+       and a lockout armed on a slow ramp that releases the POR near 0.95 V
+       would cycle it.
+     - Moderate
+     - Two taps of one replica of the comparator's half (tail unit and pair
+       device at vrefd) against nfet sinks of nine and eight tenths of a
+       unit: the headroom level (1.145 to 1.439 V over the corners) and the
+       lockout below it (1.031 to 1.384 V), and the lockout armed only after
+       the headroom has been met. The front end's rail_ok is gated by the
+       same bias_ok.
+     - ``held_rail`` at every corner, the ``failsafe`` bench with en rising
+       at held rails, the ``por`` bench's lockout and headroom levels, and
+       ``make por-rates`` (por_rearm_rate on the pending list at ff_hot).
    * - R22
      - The CPU table left out the assembled macro and put the macro and
        power runs too low.
@@ -231,3 +283,11 @@ the project's own configuration are named as ``bench.figure``.
        each on average.
      - The clean-clone CI run and the design notes' CPU table; ci_time on
        the pending list while it misses.
+   * - R27
+     - A held rail after a fast ramp does not release the POR, so a held-rail
+       test as first planned could not fail.
+     - Moderate
+     - The held-rail deck starts the POR capacitor charged, as the slowest
+       ramps leave it, with an initial condition that it states, and checks
+       that por_ok is released.
+     - ``held_rail`` (por_ok's release time at each level).

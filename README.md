@@ -47,25 +47,31 @@ until the rail can carry logic, and the deglitch block forms the outputs:
 The design is fail-safe. The comparator reports a good rail only after a true
 crossing: in power-down the rail ladder is cut at its top, so its taps rest at
 vss while the reference tap rests at vref; a small always-on leaker pulls the
-comparator's output to brown-out whenever its bias or headroom is missing; and
-a missing reference clears ref_ok. Because the rail and the reference are
+comparator's output to brown-out whenever its bias is missing, the lock
+block holds rail_ok low until the rail has headroom; and a missing reference
+clears ref_ok. Because the rail and the reference are
 divided by one unit resistor, process and temperature cancel in the ratio and
 the trip point needs no trim.
 
-Below about 0.9 V the comparator cannot be trusted, so the POR locks the
-macro out at a low rail. A sag below the POR's re-arm level (1.05 to 1.18 V
-on a 10 mV/us fall, depending on the corner) empties the POR capacitor, which
-resets the sequencer to OFF: en falls, the comparator is forced to
-brown-out, and the mask rises. The wake then runs again only after the rail
-is back above the POR's release level (1.18 to 1.51 V on a 1 ms ramp).
-When the rail collapses, a low-Vt pfet turns the discharge switch on from
-the held node, so an outage to 0 V empties the capacitor at once. Note that
-the re-arm level depends on the fall rate, and that a droop of 20 ns to 1.6 V
-re-arms the POR at ff_hot; `make por-rates` prints both, and both are on the
-pending list. On some slow rail ramps (0.2 s at tt and 2 s at ss_cold in a
-probe; nothing between 2 ms and 0.2 s was run) the POR releases near 1.0 V,
-where the comparator is not yet reliable after enable, and por_n can pulse
-high; that case is on the pending list too.
+The comparator needs its tail saturated, which takes a rail of about 1.0 to
+1.25 V over the corners, so the lock block, llano_lock, holds a replica of
+one half of the comparator on the same bias. Its headroom tap joins bias_ok:
+the sequencer sees bias_ok only on a rail above the headroom level (1.15 to
+1.44 V over the corners, at least 160 mV above the comparator's need), and
+the comparator's output reaches the deglitch only while bias_ok is high.
+So a rail that lingers between the POR's release and that level keeps the
+sequencer in SETTLE with the mask raised, and por_n low. Its lockout tap,
+armed once bias_ok has risen in the current wake, empties the POR capacitor
+when the rail falls under the lockout level (1.03 to 1.38 V on a 10 mV/us
+fall), which resets the sequencer to OFF. The wake then runs again only
+after the rail is back above the POR's release level (1.17 to 1.51 V on a
+1 ms ramp). A bias-free collapse detector in the POR, armed in every state,
+empties the capacitor when the rail falls about 1 V below its held peak
+faster than the held node can follow, so an outage to 0 V re-arms the POR
+at once, while a droop from 1.98 V to 1.71 V re-arms neither circuit. The
+lockout level falls with the fall rate and misses its 1.0 V floor at
+100 mV/us and faster at ff_hot; `make por-rates` prints it, and it is on the
+pending list.
 
 The sequencer runs every flop from one kit clock-gate cell at its clock pin.
 The gate passes the clock only while some flop would change on the next
@@ -92,9 +98,10 @@ interdigitated with dummies; the bias's four K units sit around its unit
 device; the bias resistors have dummies at both ends; the pair and the
 mirror have guard rings. The core measures 113 by 141 um. Every bench that holds
 the core simulates its extracted netlist (capacitance only); the ladder, the
-POR and the deglitch are simulated from their schematics. The macro and
+POR, the lock block and the deglitch are simulated from their schematics. The macro and
 power benches simulate the sequencer as its routed kit cells on transistors.
-The other whole-macro decks (ramp, late reference, outage and the sags)
+The other whole-macro decks (ramp, late reference, outage, the sags, the
+held rails and the range droops)
 simulate its routed gate-level netlist in Icarus inside an XSPICE d_cosim
 instance, with the kit cell on each of its pins on transistors; the design
 notes compare the two views.
