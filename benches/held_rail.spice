@@ -13,6 +13,7 @@
 .options chgtol=1e-15
 
 * rail ramps to vhold in 10 us and holds for 60 us
+* The row sets vhold to each held level, one run a level.
 .param vhold = 1.0
 .func rail(t) {pwl(t, 0,0, 10u,vhold, 70u,vhold)}
 brail nrail 0 v = rail(time)
@@ -30,7 +31,10 @@ xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
 * Start the POR capacitor at the held rail, as the slowest ramps leave it.
-* A 10 us ramp alone leaves it short of the release, under the charging pfet's drop.
+* A 10 us ramp alone leaves it short of the release, under the charging
+* pfet's drop. While the rail is still at 0 V the discharge pfet pulls the
+* capacitor down to about 0.65 V (tt), which still releases the POR on the
+* ramp, so the deck checks that por_ok is released and stays so.
 .ic v(xdut.xafe.xpor.ramp) = {vhold}
 
 .control
@@ -43,25 +47,32 @@ tran 50n 70u 0 $&tmax
 let errors = 0
 let por_n_ratio = v(por_n) / (v(vdd) + 1e-3)
 let bod_ratio = v(bod) / (v(vdd) + 1e-3)
+let ok_ratio = v(xdut.por_ok) / (v(vdd) + 1e-3)
 let en_over = v(xdut.en) - 0.5 * v(vdd)
 let mask_over = v(xdut.mask) - 0.5 * v(vdd)
 let ok_over = v(xdut.por_ok) - 0.5 * v(vdd)
 
-* window from half the held rail to the end
+* rail levels that open the windows
 let level = 0
 meas tran level find v(vdd) at=65u
 let half = 0.5 * level
 let tstart = -1
+let tdrive = -1
 meas tran tstart when v(vdd)=$&half rise=1
+meas tran tdrive when v(vdd)=0.8 rise=1
 
-* por_ok release
+* por_ok released, and still released at the end
 let por_ok_us = -1
+let por_ok_rail = -1
 let tok = -1
-meas tran tok when ok_over=0 rise=last from=$&tstart
-if tok > 0
+let ok_end = 0
+meas tran tok when ok_over=0 rise=last
+meas tran ok_end find ok_ratio at=69u
+if tok > 0 and ok_end > 0.9
   let por_ok_us = tok * 1e6
+  meas tran por_ok_rail find v(vdd) at=$&tok
 else
-  echo "held_rail: FAIL por_ok never released"
+  echo "held_rail: FAIL por_ok not released (por_ok/vdd $&ok_end at 69 us)"
   let errors = errors + 1
 end
 
@@ -97,17 +108,18 @@ while k <= 40
   let k = k + 1
 end
 
-* por_n from half the held rail, bod once the rail is held
-* bod is not yet driven high at the start of the ramp, so its window starts at 10 us.
+* por_n from half the held rail, bod from a 0.8 V rail
+* The deglitch's output stage is specified from a 0.8 V rail, and below
+* about 0.75 V (tt) bod is not yet driven to the rail.
 let por_n_max = 9
 let bod_min = -9
 meas tran por_n_max max por_n_ratio from=$&tstart to=70u
-meas tran bod_min min bod_ratio from=10u to=70u
-if por_n_max > 0.3
+meas tran bod_min min bod_ratio from=$&tdrive to=70u
+if por_n_max > 0.1
   echo "held_rail: FAIL por_n rose to $&por_n_max of the rail"
   let errors = errors + 1
 end
-if bod_min < 0.7
+if bod_min < 0.9
   echo "held_rail: FAIL bod fell to $&bod_min of the rail"
   let errors = errors + 1
 end
@@ -121,8 +133,9 @@ if unknown > 0.5
   echo "held_rail: FAIL the sequencer's outputs were unknown with its rail up"
   let errors = errors + 1
 end
-echo "held_rail: rail $&level V, por_ok at $&por_ok_us us, en rises $&en_rises (first at $&en_first_us us), mask falls $&mask_falls (first at $&mask_first_us us)"
+echo "held_rail: rail $&level V, por_ok at $&por_ok_us us ($&por_ok_rail V), en rises $&en_rises (first at $&en_first_us us), mask falls $&mask_falls (first at $&mask_first_us us)"
 echo "por_ok_us = $&por_ok_us"
+echo "por_ok_rail = $&por_ok_rail"
 echo "en_rises = $&en_rises"
 echo "mask_falls = $&mask_falls"
 echo "por_n_max = $&por_n_max"

@@ -1,4 +1,4 @@
-outage: re-arm after 1 us and 8 us outages to 0 V
+outage: re-arm after outages to 0 V
 .include spice/llano_core.spice
 .include spice/llano_afe.spice
 .include spice/llano_watch_cosim.spice

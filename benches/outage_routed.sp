@@ -1,4 +1,4 @@
-outage_routed: re-arm after 1 us and 8 us outages to 0 V, sequencer on transistors
+outage_routed: re-arm after outages to 0 V, sequencer on transistors
 .include spice/llano_core.spice
 .include spice/llano_afe.spice
 .include spice/llano_watch.spice
