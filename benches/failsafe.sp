@@ -32,7 +32,7 @@ xload_por_n por_n vb 0 bench_load
 * the deck also checks that bias_ok stays low while it is closed.
 .model swforce sw vt=0.5 vh=0.1 ron=10 roff=1e12
 vforce nforce 0 pwl(0 1 41u 1 41.1u 0)
-sforce xdut.xcore.pbias vdd nforce 0 swforce
+sforce xdut.pbias vdd nforce 0 swforce
 
 * Held rail: a front end of its own on a rail that ramps to level in 10 us
 * and holds. en rises at 20 us with the mask low, so the reference tap

@@ -108,21 +108,24 @@ else
 end
 
 * Wake from OFF after each outage
-* From 0.8 V on the return until por_ok releases the sequencer must sit in
-* OFF, and then en rises and por_n follows within 5 us of the release.
-* The wake is timed from the release, as a wake from power-down is timed
-* from pd, because the POR's own delay after the rail is back is not the
-* sequencer's.
+* From a 1.0 V rail on the return until por_ok releases, the sequencer must
+* sit in OFF, and then en rises and por_n follows within 5 us of the release.
+* The OFF window opens at 1.0 V because the mask's pin cell pulls the mask
+* to the rail only from about 0.9 V at ss_cold. The wake is timed from the
+* release, as a wake from power-down is timed from pd, because the POR's own
+* delay after the rail is back is not the sequencer's.
 let wake_1us = -1
 let wake_8us = -1
 let wake_fast = -1
 let k = 2
 foreach outage 1us 8us fast
   let t1 = -1
+  let ton = -1
   let tpok = -1
   let ten = -1
   let tpor_n = -1
   meas tran t1 when v(vdd)=0.8 rise=$&k
+  meas tran ton when v(vdd)=1.0 rise=$&k
   meas tran tpok when pok_over=0 rise=1 from=$&t1
   if tpok < 0
     echo "outage: FAIL por_ok did not re-arm in the $outage outage"
@@ -130,8 +133,13 @@ foreach outage 1us 8us fast
   else
     let en_max = 9
     let mask_min = -9
-    meas tran en_max max en_over from=$&t1 to=$&tpok
-    meas tran mask_min min mask_over from=$&t1 to=$&tpok
+    if tpok > ton
+      meas tran en_max max en_over from=$&ton to=$&tpok
+      meas tran mask_min min mask_over from=$&ton to=$&tpok
+    else
+      meas tran en_max find en_over at=$&tpok
+      meas tran mask_min find mask_over at=$&tpok
+    end
     meas tran ten when en_over=0 rise=1 from=$&tpok
     meas tran tpor_n when ratio=0.5 rise=1 from=$&tpok
     if en_max > 0 or mask_min < 0
