@@ -279,14 +279,14 @@ own.
      - above 1.1 V
      - 1.401 V
      - 1.514 V
-     - 1.182 V
-     - POR, schematic
-   * - POR re-arm, 10 mV/us fall (por_reset)
+     - 1.172 V
+     - front end, schematic
+   * - Lockout, 10 mV/us fall (por_reset)
      - 1.0 V to 0.1 V under the release
-     - 1.184 V
-     - 1.075 V
-     - 1.047 V
-     - POR, schematic
+     - 1.261 V
+     - 1.384 V
+     - 1.031 V
+     - front end, schematic
    * - Failed checks: whole-macro scenario (function_tt, function)
      - 0
      - 0
@@ -322,7 +322,7 @@ own.
      - 0
      - 0
      - 0
-     - POR, schematic
+     - front end, schematic
    * - Failed checks: sequencer testbench and macro testbench around the model (seq_bench)
      - 0
      - 0 of 351
@@ -514,7 +514,9 @@ Crossings
 Each block's shortest bench also ran once at the crossings of the corner
 ranges (``make crossings``, extracted core, the sequencer's routed cells on
 transistors, nominal sample, outside CI), in one run with the clock-gated
-sequencer. Every row that those benches hold was met.
+sequencer. Every row that those benches hold was met. That run predates
+the split re-arm and the lock block: its re-arm column is the old POR alone,
+and it has not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -694,20 +696,20 @@ Limits
 These cases are known and on the pending list (``signoff/pending``), with
 their figures:
 
-- Slow power-up ramps. On ramps of 0.2 s (tt) and 2 s (ss_cold) the POR
-  releases near 1.0 V and 0.9 V, where the comparator reports a good rail
-  for a few microseconds after it is enabled, and por_n pulsed high for
-  0.5 us at tt (front end with bench logic in place of the sequencer). Ramps
-  of 10 us to 2 ms were clear, and nothing between 2 ms and 0.2 s was run.
-  If your rail can ramp slower than 2 ms, hold the CDR and laser driver in
-  reset from another source until the rail is up.
-- The POR's re-arm level depends on the fall rate (table above), and at
-  ff_hot a droop of 20 ns to 1.6 V re-arms it. A re-arm is safe (por_n goes
-  low and the wake runs again) but takes about 7 us.
-- When en rises within 20 ns of por_ok, rail_ok can pulse high for 0.11 us
-  at a 1.33 V rail at ff_hot. The sequencer's mask covers it, so it never
-  reaches bod or por_n in the macro.
+- The lockout level falls with the fall rate, and at ff_hot it misses its
+  1.0 V floor on falls of 100 mV/us (0.988 V) and 1000 mV/us (0.597 V,
+  where the collapse detector re-arms the POR instead). A late re-arm is
+  safe, because the sequencer already holds SETTLE with the mask raised
+  under the headroom level.
+- In power-down the lockout is disarmed, and on a slow fall the collapse
+  detector fires only near the bottom (0.40 V at tt, 0.48 V at ss_cold on a
+  10 mV/us fall); at ff_hot por_ok follows the rail to 0 V (model bench,
+  POR alone). In a probe of the POR alone, the capacitor kept 0.36 V at
+  the bottom of such a fall at ff_hot, and por_ok released again at a
+  0.68 V rail on the return, 0.13 V over the flops' retention level. The
+  whole macro has not been run on that case.
 - ref_ok does not catch a reference a few percent low (see Reference).
-- The ladder, the POR and the deglitch block are not drawn yet; their
+- The ladder, the POR, the lock block and the deglitch block are not drawn
+  yet; their
   figures come from schematics with estimated wire loads.
 

@@ -1269,8 +1269,9 @@ of the pfet input pair; the probe did not look inside the comparator. The same h
 the probe, and neither the 10 us ramp of the ramp bench nor the model's
 1 ms ramp, showed it. The sequencer's settle count would have to cover
 about 4 us, which the 5 us wake limit does not leave, so the fix belongs in
-the front end. No fix has been tried yet, and the case is on the pending
-list.
+the front end. The headroom flag and the gated rail_ok of the section
+"Comparator output at a low rail" are that fix, and the held_rail row shows
+it on rails held at 0.9 to 1.5 V.
 
 Crossings
 ---------
@@ -1627,7 +1628,7 @@ tap is above the rail less the replica's Vsg. With the gate in a probe of
 the failsafe deck, rail_ok stayed under 0.0004 of the rail at every held
 level and corner.
 
-This also removes the slow-ramp failure below: on a 0.2 s ramp the POR still
+This also removes the slow-ramp failure of an earlier section: on a 0.2 s ramp the POR still
 releases near 1.0 V, but bias_ok stays low under the headroom level, so the
 sequencer holds SETTLE with the mask raised, and rail_ok stays low.
 

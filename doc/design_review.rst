@@ -287,7 +287,9 @@ the project's own configuration are named as ``bench.figure``.
      - A held rail after a fast ramp does not release the POR, so a held-rail
        test as first planned could not fail.
      - Moderate
-     - The held-rail deck starts the POR capacitor charged, as the slowest
-       ramps leave it, with an initial condition that it states, and checks
-       that por_ok is released.
-     - ``held_rail`` (por_ok's release time at each level).
+     - The held-rail deck starts the POR capacitor charged with an initial
+       condition that it states. The discharge pfet pulls it to about
+       0.65 V while the rail is still at 0 V, which still releases the POR
+       during the ramp (at a 0.81 to 0.84 V rail at tt), so the deck checks
+       that por_ok is released and stays released through the hold.
+     - ``held_rail`` (por_ok's release time and rail at each level).
