@@ -1658,3 +1658,16 @@ The wake grew from 2.51 us to 3.11 to 3.51 us with the lock block, because
 the sequencer's settle count now starts when the headroom flag rises, after
 the sink bias nbias has charged (range_droop_pd, one run at each corner on
 the first lock block).
+
+Tap readers draw current in RUN
+-------------------------------
+
+The clean-clone run of commit 5b39987 gave an analog supply current of
+8.91 uA at tt and 16.0 uA at ff_hot, against 7.40 and 9.68 uA before the
+lock block (power bench). A probe of the block alone at the corner's rail
+(outside CI) gave 1.51 uA at tt and 6.32 uA at ff_hot. In RUN each tap node
+sits near 0.77 V, the top of its swing, where the reader's 0.42/0.5 pfet is
+already on at a 1.8 to 1.98 V rail, so both reader devices conduct. With
+0.42/8 reader pfets the same probe gave 0.57 and 0.84 uA, with bias_ok still
+high. That change has not been run on any bench, and the case is on the
+pending list.

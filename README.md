@@ -130,7 +130,8 @@ that holds the core simulates its extracted netlist; the ladder, POR and
 deglitch come from their schematics. The macro and power benches simulate
 the sequencer's routed kit cells on transistors, and the ramp, late
 reference, outage and sag benches its co-simulated gate-level netlist. The
-mismatch figures come from 30 fixed-seed samples at each corner.
+mismatch figures come from 30 fixed-seed samples at each corner. The rows
+that the level-held reset moved are given again in the second table.
 The model column comes from the model bench of the same run, which fits
 the real-number model to block runs at each corner. The limits are the
 specification's, and rows marked "own" are the project's.
@@ -155,12 +156,40 @@ specification's, and rows marked "own" are the project's.
 | seq_bench: failed checks of the sequencer testbench and the macro testbench around the model | 0 | 0 of 351 | | | |
 | flow: violations; worst slack, slow and fast corners, 5% derate | 0; at least 0 ns | 0; 0.426 ns, 0.176 ns | | | |
 | pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.37 nA | 1.40 nA | 9.43 nA | |
-| por_reset (own): failed checks; release on a 1 ms ramp; re-arm on a 10 mV/us fall | 0; release above 1.1 V; re-arm from 1.0 V to 0.1 V under release | 0; 1.401 V; 1.184 V | 0; 1.514 V; 1.075 V | 0; 1.182 V; 1.047 V | |
 | failsafe (own): rail_ok with the bias forced off and on a slow ramp from 0.8 V | 0 | 0 | 0 | 0 | |
 | sag_deep, sag_shallow (own): failed checks of a sag to 0.8 V and to 1.2 V and a slow return | 0 | 0, 0 | 0, 0 | 0, 0 | |
 | late_reference (own): failed checks at vdd, 1.50 V and 1.635 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
-| outage (own): failed checks after 1 us and 8 us outages to 0 V | 0 | 0 | 0 | 0 | |
 | op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 345 mV | 455 mV | 181 mV | |
+
+The rows below moved with the lock block and the split re-arm, or are new.
+Their figures come from the clean-clone run of `.ci/run` on commit 5b39987
+(8 cores, empty HOME, 2026-12-27), which had not finished when these notes
+were written: its power, ramp, step, model, outage and sag runs and the
+first held-rail levels had ended, and they are given here. The other
+figures name their own runs (one `signoff sim` run at each corner).
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| wake: pd falling to a valid bod | at most 5 us | 3.35 us | 3.54 us | 3.15 us | clean clone, 5b39987 |
+| supply_current: analog, enabled | at most 20 uA (tt) | 8.91 uA | 6.75 uA | 16.0 uA | clean clone, 5b39987 |
+| pd_current: analog, power-down | at most 200 nA (ff_hot) | 16.8 nA | 18.8 nA | 15.8 nA | clean clone, 5b39987 |
+| por_ramp: first por_n rise less rising trip | at least 0 mV | 149 mV | 58 mV | 330 mV | clean clone, 5b39987 |
+| bod_delay | at most 1 us | 0.57 us | 0.66 us | 0.52 us | clean clone, 5b39987 |
+| model_trip; por_ramp_model | at most 5 mV; at least 0 mV | 1.21 mV; 0.28 mV | 0.77 mV; 0.31 mV | 0.93 mV; 0.26 mV | clean clone, 5b39987 |
+| outage (own): outages from RUN, 100 ns and 5 ns falls, wake from OFF | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
+| sag_deep, sag_shallow (own) | 0 | 0, 0 | 0, 0 | 0, 0 | clean clone, 5b39987 |
+| held_rail (own): rails held at 0.9, 1.0, 1.1 V | 0 | 0, 0, 0 | | | clean clone, 5b39987 |
+| por_reset (own): failed checks; release; lockout, 10 mV/us; headroom | 0; above 1.1 V; 1.0 V to 0.1 V under release | 0; 1.401 V; 1.261 V; 1.317 V | 0; 1.514 V; 1.384 V; 1.439 V | 0; 1.172 V; 1.031 V; 1.145 V | por bench, commit 21d1611 |
+| range_droop (own): front end in RUN and power-down, twelve droops | 0 | 0 | 0 | 0 | range_droop bench, first lock block (0144ad9) |
+| range_droop_run (own): whole macro in RUN, one run an edge | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | first lock block (0144ad9) |
+| range_droop_pd (own): worst wake after a droop in power-down | at most 5 us | 3.41 us | 3.51 us | 3.21 us | first lock block (0144ad9) |
+| failsafe (own): with en rising on rails held at 0.9 to 1.5 V | 0 | 0 | 0 | 0 | probe of the failsafe deck with the output gate, outside CI |
+
+The supply current rose by 1.5 uA at tt and 6.3 uA at ff_hot with the lock
+block. A probe of the block alone (outside CI) gives 1.51 uA at tt and
+6.32 uA at ff_hot: each tap node sits near 0.77 V in RUN, where the reader's
+pfet is already on, so both reader devices conduct. The pending list records
+it with the fix that the probe points to (lock_reader_current).
 
 The sequencer's hold buffers are buf_2, whose simulated leakage agrees with
 its Liberty figure as closely as any cell's; the dlygate4sd3_1 of the third
