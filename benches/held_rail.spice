@@ -30,11 +30,12 @@ xref vref 0 bench_reference level={vref}
 xload_bod bod vb 0 bench_load
 xload_por_n por_n vb 0 bench_load
 
-* Start the POR capacitor at the held rail, as the slowest ramps leave it.
-* A 10 us ramp alone leaves it short of the release, under the charging
-* pfet's drop. While the rail is still at 0 V the discharge pfet pulls the
-* capacitor down to about 0.65 V (tt), which still releases the POR on the
-* ramp, so the deck checks that por_ok is released and stays so.
+* Start the POR capacitor at the held rail, as the slowest ramps leave it,
+* because a 10 us ramp alone leaves it short of the release, under the
+* charging pfet's drop. The rail is still at 0 V at the start, so the
+* discharge pfet takes the capacitor down to about 0.65 V (tt) to 0.71 V
+* (ss_cold) at once. That charge still releases the POR on the ramp, and the
+* deck checks that por_ok is released and stays released.
 .ic v(xdut.xafe.xpor.ramp) = {vhold}
 
 .control
