@@ -1671,3 +1671,33 @@ already on at a 1.8 to 1.98 V rail, so both reader devices conduct. With
 0.42/8 reader pfets the same probe gave 0.57 and 0.84 uA, with bias_ok still
 high. That change has not been run on any bench, and the case is on the
 pending list.
+
+Held rails and fast outages
+---------------------------
+
+The held-rail deck starts the POR capacitor at the held rail with an
+initial condition, because a 10 us ramp alone leaves it short of the release.
+The rail is still at 0 V at the start, so the discharge pfet takes the
+capacitor down at once to about 0.65 V (tt) to 0.71 V (ss_cold). That charge
+still releases the POR on the ramp, at 0.64 to 0.94 V of rail over the
+corners, and the deck checks that por_ok is released and stays released.
+bod is judged once it has first reached 0.95 of the rail, because the
+deglitch's output reaches the rail only at about 0.56 V (ff_hot), 0.76 V
+(tt) and 0.88 to 0.90 V (ss_cold); a fixed 0.8 V start failed at ss_cold.
+
+On the circuit before the split re-arm, por_n was released on rails held at
+0.9 and 1.0 V at tt and at 0.9 V at ff_hot. With the lock block and the
+output gate every level passed at tt, and 1.0 and 1.5 V at ss_cold and
+ff_hot (held_rail runs of the held-rail worktree on commit 00d1af2).
+
+The outage deck gained a 1 us outage falling in 5 ns, and every outage now
+checks that the POR re-arms, that en is low and the mask high from a 1.0 V
+rail on the return until por_ok releases, and that por_n is back within 5 us
+of that release. The wake is timed from the POR's release, because the POR
+itself takes 3 us (tt) to 8.7 us (ss_cold) after the rail is back. A 0.8 V
+start of the OFF window failed at ss_cold, where the mask's pin cell had not
+yet reached the rail. The wake after an outage is 3.36 to 3.46 us.
+
+The failsafe deck now holds seven front ends, and its CPU time went from
+7.6 s to 134 s at tt. Trapezoidal integration would save a quarter of that
+but moved rail_ok's highest ratio by up to 7% of the rail, so it is not used.
