@@ -164,8 +164,8 @@ specification's, and rows marked "own" are the project's.
 The rows below moved with the lock block and the split re-arm, or are new.
 Their figures come from the clean-clone run of `.ci/run` on commit 5b39987
 (8 cores, empty HOME, 2026-12-27), which had not finished when these notes
-were written: its power, ramp, step, model, outage and sag runs and the
-first held-rail levels had ended, and they are given here. The other
+were written: its macro, power, ramp, step, model, outage, sag and held-rail
+runs had ended, and they are given here. The other
 figures name their own runs (one `signoff sim` run at each corner).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
@@ -178,7 +178,8 @@ figures name their own runs (one `signoff sim` run at each corner).
 | model_trip; por_ramp_model | at most 5 mV; at least 0 mV | 1.21 mV; 0.28 mV | 0.77 mV; 0.31 mV | 0.93 mV; 0.26 mV | clean clone, 5b39987 |
 | outage (own): outages from RUN, 100 ns and 5 ns falls, wake from OFF | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
 | sag_deep, sag_shallow (own) | 0 | 0, 0 | 0, 0 | 0, 0 | clean clone, 5b39987 |
-| held_rail (own): rails held at 0.9, 1.0, 1.1 V | 0 | 0, 0, 0 | | | clean clone, 5b39987 |
+| function_tt, function: whole-macro scenario | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
+| held_rail (own): rails held at 0.9, 1.0, 1.1, 1.2, 1.35, 1.5 V | 0 | 0 at each | 0 at each | 0 at each | clean clone, 5b39987 |
 | por_reset (own): failed checks; release; lockout, 10 mV/us; headroom | 0; above 1.1 V; 1.0 V to 0.1 V under release | 0; 1.401 V; 1.261 V; 1.317 V | 0; 1.514 V; 1.384 V; 1.439 V | 0; 1.172 V; 1.031 V; 1.145 V | por bench, commit 21d1611 |
 | range_droop (own): front end in RUN and power-down, twelve droops | 0 | 0 | 0 | 0 | range_droop bench, first lock block (0144ad9) |
 | range_droop_run (own): whole macro in RUN, one run an edge | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | first lock block (0144ad9) |
