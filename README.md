@@ -164,8 +164,8 @@ specification's, and rows marked "own" are the project's.
 The rows below moved with the lock block and the split re-arm, or are new.
 Their figures come from the clean-clone run of `.ci/run` on commit 5b39987
 (8 cores, empty HOME, 2026-12-27), which had not finished when these notes
-were written: its macro, power, ramp, step, model, outage, sag and held-rail
-runs had ended, and they are given here. The other
+were written: its simulation rows had ended, and they are given here. The
+rows missed at one corner are on the pending list with their cause. The other
 figures name their own runs (one `signoff sim` run at each corner).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
@@ -180,11 +180,11 @@ figures name their own runs (one `signoff sim` run at each corner).
 | sag_deep, sag_shallow (own) | 0 | 0, 0 | 0, 0 | 0, 0 | clean clone, 5b39987 |
 | function_tt, function: whole-macro scenario | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
 | held_rail (own): rails held at 0.9, 1.0, 1.1, 1.2, 1.35, 1.5 V | 0 | 0 at each | 0 at each | 0 at each | clean clone, 5b39987 |
-| por_reset (own): failed checks; release; lockout, 10 mV/us; headroom | 0; above 1.1 V; 1.0 V to 0.1 V under release | 0; 1.401 V; 1.261 V; 1.317 V | 0; 1.514 V; 1.384 V; 1.439 V | 0; 1.172 V; 1.031 V; 1.145 V | por bench, commit 21d1611 |
-| range_droop (own): front end in RUN and power-down, twelve droops | 0 | 0 | 0 | 0 | range_droop bench, first lock block (0144ad9) |
-| range_droop_run (own): whole macro in RUN, one run an edge | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | first lock block (0144ad9) |
-| range_droop_pd (own): worst wake after a droop in power-down | at most 5 us | 3.41 us | 3.51 us | 3.21 us | first lock block (0144ad9) |
-| failsafe (own): with en rising on rails held at 0.9 to 1.5 V | 0 | 0 | 0 | 0 | probe of the failsafe deck with the output gate, outside CI |
+| por_reset (own): failed checks; release; lockout, 10 mV/us; headroom | 0; above 1.1 V; 1.0 V to 0.1 V under release | 0; 1.401 V; 1.261 V; 1.317 V | 0; 1.514 V; 1.384 V; 1.439 V | 1 (missed, pending); 1.172 V; 1.030 V; 1.145 V | failed checks from the clean clone of 5b39987, levels from the por bench on 21d1611 |
+| range_droop (own): front end in RUN and power-down, twelve droops | 0 | 0 | 13 (missed, pending) | 0 | clean clone, 5b39987 |
+| range_droop_run (own): whole macro in RUN, one run an edge | 0 | 0, 0, 0 | 5, 5, 5 (missed, pending) | 0, 0, 0 | clean clone, 5b39987 |
+| range_droop_pd (own): worst wake after a droop in power-down | at most 5 us | 3.41 us | no wake (missed, pending) | 3.31 us | clean clone, 5b39987 |
+| failsafe (own): with en rising on rails held at 0.9 to 1.5 V | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
 
 The supply current rose by 1.5 uA at tt and 6.3 uA at ff_hot with the lock
 block. A probe of the block alone (outside CI) gives 1.51 uA at tt and
