@@ -708,6 +708,12 @@ their figures:
   the bottom of such a fall at ff_hot, and por_ok released again at a
   0.68 V rail on the return, 0.13 V over the flops' retention level. The
   whole macro has not been run on that case.
+- At ss_cold with the rail at 1.98 V the lock block's headroom flag reads a
+  low rail, so the sequencer never leaves SETTLE (range_droop rows, clean
+  clone of 5b39987). The tap readers' pfets are too strong at that rail and
+  temperature; the fix is open.
+- At ff_hot a sag to 0.8 V in 2 us did not reset the POR in the same run
+  (por_reset), because the lockout is slow at that rate.
 - ref_ok does not catch a reference a few percent low (see Reference).
 - The ladder, the POR, the lock block and the deglitch block are not drawn
   yet; their
