@@ -714,6 +714,10 @@ their figures:
   temperature; the fix is open.
 - At ff_hot a sag to 0.8 V in 2 us did not reset the POR in the same run
   (por_reset), because the lockout is slow at that rate.
+- In 12 of the 30 mismatch samples at each corner the headroom flag read a
+  low rail at 1.70 V, so bod stayed asserted and the trip bench gave no
+  figure (clean clone of 5b39987); the headroom tap's 10% margin is likely
+  too small for the mismatch of its units.
 - ref_ok does not catch a reference a few percent low (see Reference).
 - The ladder, the POR, the lock block and the deglitch block are not drawn
   yet; their

@@ -1701,3 +1701,16 @@ yet reached the rail. The wake after an outage is 3.36 to 3.46 us.
 The failsafe deck now holds seven front ends, and its CPU time went from
 7.6 s to 134 s at tt. Trapezoidal integration would save a quarter of that
 but moved rail_ok's highest ratio by up to 7% of the rail, so it is not used.
+
+Headroom flag under mismatch
+----------------------------
+
+In the clean-clone run of commit 5b39987, 36 of the trip bench's 90
+mismatch runs (samples 1, 5, 10, 11, 14, 15, 17, 18, 20, 21, 22 and 24 at
+every corner) stopped before the sweep with bod still asserted at 1.70 V.
+The nominal runs measured. The likely cause is the headroom tap: its sink is
+9/10 of one 0.42/4 pfet unit, mirrored through 0.42/2 nfet units, so the
+mismatch of those small devices can exceed the 10% margin, and bias_ok,
+which now gates rail_ok, stays low. This was not probed before the end of
+the work, and no fix has been tried; it is on the pending list.
+

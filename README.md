@@ -186,6 +186,10 @@ figures name their own runs (one `signoff sim` run at each corner).
 | range_droop_pd (own): worst wake after a droop in power-down | at most 5 us | 3.41 us | no wake (missed, pending) | 3.31 us | clean clone, 5b39987 |
 | failsafe (own): with en rising on rails held at 0.9 to 1.5 V | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
 
+In the same run 36 of the 90 mismatch runs of trip_fall stopped before the
+sweep with bod still asserted at 1.70 V, so that row gave no figure; the
+likely cause is the headroom tap's mismatch (pending list, trip_fall).
+
 The supply current rose by 1.5 uA at tt and 6.3 uA at ff_hot with the lock
 block. A probe of the block alone (outside CI) gives 1.51 uA at tt and
 6.32 uA at ff_hot: each tap node sits near 0.77 V in RUN, where the reader's
