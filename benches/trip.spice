@@ -1,9 +1,10 @@
 * Trip sweep of the front end
-* rail and its bench copy: settle at 1.70 V, then 1 mV/us from 1.69 V down to 1.57 V and back
+* rail and its bench copy: hold 1.98 V and then 1.71 V, the ends of the operating range,
+* then 1 mV/us from 1.69 V down to 1.57 V and back
 * The sweep turns at 1.57 V and 1.69 V, outside the trips of all corners and mismatch samples.
-vrail nrail 0 pwl(0 0 10u 1.70 30u 1.70 31u 1.69 151u 1.57 271u 1.69)
+vrail nrail 0 pwl(0 0 10u 1.98 30u 1.98 32u 1.71 42u 1.71 43u 1.69 163u 1.57 283u 1.69)
 rrail nrail vdd 1
-vbench vb 0 pwl(0 0 10u 1.70 30u 1.70 31u 1.69 151u 1.57 271u 1.69)
+vbench vb 0 pwl(0 0 10u 1.98 30u 1.98 32u 1.71 42u 1.71 43u 1.69 163u 1.57 283u 1.69)
 xref vref 0 bench_reference level={vref}
 
 * enable at 12 us, unmask at 20 us
