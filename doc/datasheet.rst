@@ -43,12 +43,14 @@ low, the rail ladder uses its falling tap (60 of 162), and otherwise its
 rising tap (59 of 162), which gives the hysteresis. The deglitch block
 filters rail_ok and ref_ok for about 120 ns and forms the outputs. A
 reference-free POR (an RC ramp into a Schmitt trigger) holds the sequencer in
-reset until the rail can carry logic. The lock block (llano_lock) holds a
-replica of one half of the comparator: its bias_ok, which the sequencer
-reads, needs both bias current and a rail above the comparator's headroom
-level, the comparator's output reaches the deglitch only while bias_ok is
-high, and its lockout empties the POR capacitor when the rail falls under
-the lockout level in RUN. The sequencer enables the bias, waits
+reset until the rail can carry logic. The lock block (llano_lock) holds
+replicas of one half of the comparator, each a tail of pfet units on pbias
+and an lvt pair device at vrefd, whose current it compares with matched
+reference units: its bias_ok, which the sequencer reads, needs both bias
+current and a rail above the comparator's headroom level, the comparator's
+output reaches the deglitch only while bias_ok is high, and its lockout
+empties the POR capacitor when the rail falls under the lockout level in
+RUN. The sequencer enables the bias, waits
 for bias_ok and ref_ok, counts 20 cycles of the 10 MHz clock and then drops
 the mask. A clock gate at its clock pin passes the clock only while one of
 its flops would change, so the clock stands still in RUN and in power-down.
@@ -411,9 +413,9 @@ threshold. Two circuits re-arm it (empty the ramp and reset the sequencer):
 * a collapse detector in the POR, with no bias, armed in every state, which
   fires when the rail falls about 1 V below the peak held on a small
   capacitor faster than that capacitor can follow;
-* the lockout in the lock block, armed once bias_ok has risen in the current
-  wake and disarmed as en falls, which fires when the rail falls under the
-  lockout level.
+* the lockout in the lock block, armed once bias_ok has risen and the
+  lockout tap reads a good rail in the current wake, and disarmed as en
+  falls, which fires when the rail falls under the lockout level.
 
 The headroom level sits above the lockout, so the sequencer holds SETTLE,
 with the mask raised, on any rail between the POR's release and the headroom
@@ -708,16 +710,6 @@ their figures:
   the bottom of such a fall at ff_hot, and por_ok released again at a
   0.68 V rail on the return, 0.13 V over the flops' retention level. The
   whole macro has not been run on that case.
-- At ss_cold with the rail at 1.98 V the lock block's headroom flag reads a
-  low rail, so the sequencer never leaves SETTLE (range_droop rows, clean
-  clone of 5b39987). The tap readers' pfets are too strong at that rail and
-  temperature; the fix is open.
-- At ff_hot a sag to 0.8 V in 2 us did not reset the POR in the same run
-  (por_reset), because the lockout is slow at that rate.
-- In 12 of the 30 mismatch samples at each corner the headroom flag read a
-  low rail at 1.70 V, so bod stayed asserted and the trip bench gave no
-  figure (clean clone of 5b39987); the headroom tap's 10% margin is likely
-  too small for the mismatch of its units.
 - ref_ok does not catch a reference a few percent low (see Reference).
 - The ladder, the POR, the lock block and the deglitch block are not drawn
   yet; their

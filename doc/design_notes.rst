@@ -1513,7 +1513,8 @@ for the lockout tap. The headroom flag gates bias_ok. A latch that bias_ok
 sets and en low clears arms the lockout, so it is armed only once the
 headroom has been met in the current SETTLE, and en falling ends rearm at
 once, before the bias and the taps fall back to their default. rearm empties
-the POR capacitor, pulls release_n up and por_ok low.
+the POR capacitor, pulls release_n up and por_ok low. The section "Headroom flag on a
+good rail" replaces the two taps described here.
 
 Comparator headroom and the two taps
 ------------------------------------
@@ -1611,6 +1612,9 @@ the taps):
 At 1000 mV/us at ff_hot por_ok falls only when the collapse detector fires.
 The outages of 10, 50 and 200 ns at 0 V re-arm the POR alone at every corner.
 
+These levels and rates are those of the taps before the section "Headroom
+flag on a good rail", which gives the present taps and their levels.
+
 Comparator output at a low rail
 -------------------------------
 
@@ -1669,8 +1673,8 @@ lock block (power bench). A probe of the block alone at the corner's rail
 sits near 0.77 V, the top of its swing, where the reader's 0.42/0.5 pfet is
 already on at a 1.8 to 1.98 V rail, so both reader devices conduct. With
 0.42/8 reader pfets the same probe gave 0.57 and 0.84 uA, with bias_ok still
-high. That change has not been run on any bench, and the case is on the
-pending list.
+high. The present lock block has no such readers (section "Headroom flag
+on a good rail").
 
 Held rails and fast outages
 ---------------------------
@@ -1702,15 +1706,106 @@ The failsafe deck now holds seven front ends, and its CPU time went from
 7.6 s to 134 s at tt. Trapezoidal integration would save a quarter of that
 but moved rail_ok's highest ratio by up to 7% of the rail, so it is not used.
 
-Headroom flag under mismatch
+Headroom flag on a good rail
 ----------------------------
 
-In the clean-clone run of commit 5b39987, 36 of the trip bench's 90
-mismatch runs (samples 1, 5, 10, 11, 14, 15, 17, 18, 20, 21, 22 and 24 at
-every corner) stopped before the sweep with bod still asserted at 1.70 V.
-The nominal runs measured. The likely cause is the headroom tap: its sink is
-9/10 of one 0.42/4 pfet unit, mirrored through 0.42/2 nfet units, so the
-mismatch of those small devices can exceed the 10% margin, and bias_ok,
-which now gates rail_ok, stays low. This was not probed before the end of
-the work, and no fix has been tried; it is on the pending list.
+The range_held row and the trip bench's held rails (commit 0951ec7, one
+``signoff sim`` run of each at the three corners) showed the headroom flag
+reading a low rail on a good one. range_held failed at ss_cold on a 1.98 V
+rail at 0 and 27 C and on 1.80, 1.90 and 1.98 V at 85 C: bias_ok stayed low
+after the power-up and bod stayed at the rail. In the trip bench bod stayed
+high on a 1.98 V rail in 15, 16 and 12 of 30 mismatch samples (tt, ss_cold,
+ff_hot) and on a 1.71 V rail in 12 of 30 at each corner, and 35 of the 90
+samples gave no trip.
 
+The cause was the tap node, not the rail. th settled where the 0.42/2
+sinks' output conductance balanced the replica, 0.70 V at ss, 85 C, where
+the inverter reader on vdd, whose threshold rises with the rail and the
+temperature, read it as low from a 1.80 V rail. With th held at 0.5 V
+(probe of the front end, outside CI, 30 samples at tt) the headroom tap's
+current margin was 10.8% with a sigma of 7.8%, and the lockout's 25.2% with
+8.1%. One of those samples read tl as a low rail at 1.71 V, so its lockout
+emptied the POR in RUN.
+
+Three designs failed on the way (probes of the front end, outside CI):
+
+1. Long sinks (0.84/8), 1.68/16 pfet units and an nfet reader on each tap
+   let th settle far above the new reader's threshold (1.0 to 1.56 V on a
+   1.71 V rail at tt) and cut the margin's sigma to 2.7%, the pfet units'
+   mismatch having dominated. But the flags then fell
+   only once the tail had lost the whole margin, which the tail reaches
+   about 150 mV lower than the first percent of loss: headroom 1.133,
+   1.270 and 0.932 V and lockout 1.037, 1.230 and 0.807 V (por bench).
+   The replica's current density sets the level, so the replicas were made
+   denser (0.42/10 and 0.42/5).
+2. With both taps on the larger nbias (26 units), nbias took 2.5 to 5 us
+   to charge after en, and th rose with nothing against it meanwhile: on
+   rails held at 1.0 to 1.3 V bias_ok rose 1 to 9 us after en and stayed
+   high for 2.5 to 12 us. At power-up h and l also fell together, and in
+   one run with a 20 ns time step the arm latch set while l was still
+   high, so rearm emptied the POR at each release, in a loop.
+3. A ready detector (twelve sink units against a pfet unit) that held both
+   taps low until nbias had charged, with a kick current into nbias, ended
+   the false bias_ok. But the kick overshot nbias by 25 to 130 mV, which
+   then settles with C/gm of about 0.7 us, so bias_ok came 3.3 to 5.0 us
+   after en, against 0.8 to 1.1 us before, and the wake would have passed
+   5 us.
+
+The headroom tap now compares currents on the nfet side. Five 1.68/16 pfet
+tail units feed a 2.1/10 lvt replica into a 1.68/16 nfet mirror, whose
+output h works against four 1.68/16 pfet reference units on pbias. h
+swings from rail to rail and starts high, a low rail, until the replica's
+own current has charged the mirror, and bias_ok now rises 0.98, 1.21 and
+0.76 us after en on a 1.8 V rail. The lockout tap stays on nbias, which
+holds during a fast fall, with 1.68/16 pfet units, 0.84/8 sinks, a 0.42/5.5
+replica and an nfet reader of four times a sink unit's W/L against a pfet
+unit, which flips near nbias, far from both rails that tl settles to. Its
+start-up race is harmless, because arm needs bias_ok, and arm now also
+needs the lockout's good reading, so it never sets while l would fire
+rearm. With the taps held at 0.5 V (same probe, 30 samples at each
+corner) the headroom margin is 23.8, 23.3 and 24.1% with a sigma of 1.8,
+2.1 and 1.5%, and the lockout's 24.4, 24.6 and 24.0% with 3.1, 3.4 and
+2.6%.
+
+The por bench (``signoff sim`` of commit b56f3c3) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator need
+     - 1.131 V
+     - 1.242 V
+     - 0.985 V
+   * - Headroom level (bias_ok falls)
+     - 1.357 V
+     - 1.448 V
+     - 1.248 V
+   * - Lockout level (por_ok falls)
+     - 1.251 V
+     - 1.369 V
+     - 1.048 V
+   * - POR release, 1 ms ramp
+     - 1.401 V
+     - 1.514 V
+     - 1.172 V
+
+The headroom level is 225, 206 and 263 mV over the need and at least
+172 mV under the falling trip. The lockout is at least 1.0 V and 150, 145
+and 124 mV under the release, and the sag to 0.8 V in 2 us now resets the
+POR at ff_hot too (por_ok at 0.26 of the rail 1 us after the rail reaches
+0.8 V, against 0.3). The same run gave range_held 0 failures in 36 runs,
+trip_held 0 in 90 samples and trip_fall 1.6096 to 1.6309 V for the mean
+and 3 sigma over the three corners. With a ninth lockout sink unit (the
+fault lock_sink_count) the lockout rises to 1.143 V at ff_hot, over its
+1.072 V ceiling.
+
+The power bench (``signoff sim`` of commit b56f3c3) gives a wake of 3.35,
+3.74 and 3.05 us and an analog current, enabled, of 8.17, 6.77 and
+10.69 uA (tt, ss_cold, ff_hot), against 8.91, 6.75 and 16.0 uA with the
+inverter readers: the taps no longer hold a reader in its transition.
+range_droop_run and range_droop_pd, which failed at ss_cold on a 1.98 V
+rail, now pass there (worst wake after a droop in power-down 3.51 us).

@@ -7,7 +7,7 @@ reading of the plan added the cases R9 to R12, and a review of the plan for
 the drawn core, the low-rail lockout, the model and the clock gating added
 R13 to R16. The review of the fourth-stage plan added R17 to R27, which the
 sequencer's clock gate, its co-simulated view and the level-held reset
-answer.
+answer. R33 came from a bench run.
 This table keeps each finding,
 how serious it is, what was changed, and the bench that now covers it. Rows of
 the project's own configuration are named as ``bench.figure``.
@@ -293,3 +293,9 @@ the project's own configuration are named as ``bench.figure``.
        during the ramp (at a 0.81 to 0.84 V rail at tt), so the deck checks
        that por_ok is released and stays released through the hold.
      - ``held_rail`` (por_ok's release time and rail at each level).
+   * - R33
+     - The headroom flag read a low rail at ss on 1.98 V, from 1.80 V at
+       85 C, and in mismatch samples.
+     - Serious
+     - Full-swing comparisons of large matched units.
+     - ``range_held.errors``, ``trip.held_errors``.

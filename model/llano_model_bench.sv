@@ -22,8 +22,8 @@ module llano_model_bench #(
   parameter real POR_RELEASE_V  = 1.40,
   parameter real POR_TAU_NS     = 2000.0,
   parameter real POR_COLLAPSE_V = 0.40,
-  parameter real POR_LOCKOUT_V  = 1.26,
-  parameter real HEADROOM_V     = 1.32,
+  parameter real POR_LOCKOUT_V  = 1.25,
+  parameter real HEADROOM_V     = 1.36,
   parameter real REF_OK_V       = 0.5
 );
 

@@ -26,8 +26,8 @@ module llano_watch_model #(
 
   // Rail levels: POR collapse in every state, lockout while armed, headroom for bias_ok
   parameter real POR_COLLAPSE_V = 0.4043,
-  parameter real POR_LOCKOUT_V  = 1.2614,
-  parameter real HEADROOM_V     = 1.3171,
+  parameter real POR_LOCKOUT_V  = 1.2510,
+  parameter real HEADROOM_V     = 1.3565,
 
   // Reference detector threshold on vref
   parameter real REF_OK_V = 0.6054,
@@ -125,10 +125,10 @@ module llano_watch_model #(
     end else if ($realtime - bias_since >= BIAS_START_NS)
       bias_raw = 1'b1;
 
-    // Clear the arm latch while disabled, set it on bias_ok
+    // Clear the arm latch while disabled, set it on bias_ok and a good lockout reading
     if (!en)
       arm = 1'b0;
-    else if (bias_ok)
+    else if (bias_ok && vdd >= POR_LOCKOUT_V)
       arm = 1'b1;
 
     // Delay the comparator's output; brown-out at once without bias

@@ -54,24 +54,27 @@ divided by one unit resistor, process and temperature cancel in the ratio and
 the trip point needs no trim.
 
 The comparator needs its tail saturated, which takes a rail of about 1.0 to
-1.25 V over the corners, so the lock block, llano_lock, holds a replica of
-one half of the comparator on the same bias. Its headroom tap joins bias_ok:
-the sequencer sees bias_ok only on a rail above the headroom level (1.15 to
-1.44 V over the corners, at least 160 mV above the comparator's need), and
-the comparator's output reaches the deglitch only while bias_ok is high.
-So a rail that lingers between the POR's release and that level keeps the
-sequencer in SETTLE with the mask raised, and por_n low. Its lockout tap,
-armed once bias_ok has risen in the current wake, empties the POR capacitor
-when the rail falls under the lockout level (1.03 to 1.38 V on a 10 mV/us
-fall), which resets the sequencer to OFF. The wake then runs again only
-after the rail is back above the POR's release level (1.17 to 1.51 V on a
-1 ms ramp). A bias-free collapse detector in the POR, armed in every state,
+1.25 V over the corners, so the lock block, llano_lock, holds replicas of
+one half of the comparator on the same bias, each a tail of pfet units on
+pbias and an lvt pair device at vrefd. Each tap compares its replica's
+current with matched reference units and reads a low rail once the replica
+has lost a fifth of it, and each tap node swings from rail to rail. The
+headroom tap joins bias_ok: the sequencer sees bias_ok only on a rail above
+the headroom level (1.25 to 1.45 V over the corners, at least 200 mV above
+the comparator's need), and the comparator's output reaches the deglitch
+only while bias_ok is high. So a rail that lingers between the POR's
+release and that level keeps the sequencer in SETTLE with the mask raised,
+and por_n low. Its lockout tap, armed once bias_ok has risen and the tap
+reads a good rail in the current wake, empties the POR capacitor when the
+rail falls under the lockout level (1.05 to 1.37 V on a 10 mV/us fall),
+which resets the sequencer to OFF. The wake then runs again only after the
+rail is back above the POR's release level (1.17 to 1.51 V on a 1 ms
+ramp). A bias-free collapse detector in the POR, armed in every state,
 empties the capacitor when the rail falls about 1 V below its held peak
 faster than the held node can follow, so an outage to 0 V re-arms the POR
 at once, while a droop from 1.98 V to 1.71 V re-arms neither circuit. The
-lockout level falls with the fall rate and misses its 1.0 V floor at
-100 mV/us and faster at ff_hot; `make por-rates` prints it, and it is on the
-pending list.
+lockout level falls with the fall rate; `make por-rates` prints it, and its
+miss at fast falls is on the pending list.
 
 The sequencer runs every flop from one kit clock-gate cell at its clock pin.
 The gate passes the clock only while some flop would change on the next
