@@ -6,22 +6,27 @@ trip: falling and rising trip points of the front end
 
 .control
 set num_threads=1
-save v(vdd) v(bod)
+save v(vdd) v(bod) v(por_n)
 tran 50n 283u
 let bod_ratio = v(bod) / v(vdd)
+let por_n_ratio = v(por_n) / v(vdd)
 
-* check bod low on the held ends of the operating range, 1.98 V and 1.71 V
+* check bod low and por_n high on the held ends of the operating range, 1.98 V and 1.71 V
 let held_errors = 0
 let bod_top = 9
 let bod_bottom = 9
+let por_n_top = -1
+let por_n_bottom = -1
 meas tran bod_top max bod_ratio from=25u to=30u
 meas tran bod_bottom max bod_ratio from=37u to=42u
-if bod_top > 0.1
-  echo "trip: FAIL bod up to $&bod_top of a 1.98 V rail before the sweep"
+meas tran por_n_top min por_n_ratio from=25u to=30u
+meas tran por_n_bottom min por_n_ratio from=37u to=42u
+if bod_top > 0.1 or por_n_top < 0.9
+  echo "trip: FAIL on a 1.98 V rail before the sweep (bod up to $&bod_top, por_n down to $&por_n_top of the rail)"
   let held_errors = held_errors + 1
 end
-if bod_bottom > 0.1
-  echo "trip: FAIL bod up to $&bod_bottom of a 1.71 V rail before the sweep"
+if bod_bottom > 0.1 or por_n_bottom < 0.9
+  echo "trip: FAIL on a 1.71 V rail before the sweep (bod up to $&bod_bottom, por_n down to $&por_n_bottom of the rail)"
   let held_errors = held_errors + 1
 end
 echo "held_errors = $&held_errors"
