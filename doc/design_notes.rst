@@ -1727,7 +1727,7 @@ current margin was 10.8% with a sigma of 7.8%, and the lockout's 25.2% with
 8.1%. One of those samples read tl as a low rail at 1.71 V, so its lockout
 emptied the POR in RUN.
 
-Three designs failed on the way (probes of the front end, outside CI):
+Four designs failed on the way (probes of the front end, outside CI):
 
 1. Long sinks (0.84/8), 1.68/16 pfet units and an nfet reader on each tap
    let th settle far above the new reader's threshold (1.0 to 1.56 V on a
@@ -1750,6 +1750,16 @@ Three designs failed on the way (probes of the front end, outside CI):
    then settles with C/gm of about 0.7 us, so bias_ok came 3.3 to 5.0 us
    after en, against 0.8 to 1.1 us before, and the wake would have passed
    5 us.
+4. Once tl settled near a rail, a plain inverter could read it, and it
+   fired the lockout earlier on fast falls (0.866 V at tt and 0.761 V at
+   ff_hot on a 1000 mV/us fall, against 0.672 V and no lockout before the
+   collapse detector with the nfet reader below; probe). But on the por bench's sag to 0.8 V in 2 us it fired near
+   1.0 V at tt, en then ended rearm while the rail was still falling, and
+   por_ok rose back to 0.32 of the 0.8 V rail, over the 0.3 that
+   por_reset allows, because the POR's output stage holds por_ok only
+   weakly at that rail. The nfet reader fires later on that sag, and
+   por_reset is met at every corner with it, at 0.12, 0.02 and 0.26 of
+   the rail.
 
 The headroom tap now compares currents on the nfet side. Five 1.68/16 pfet
 tail units feed a 2.1/10 lvt replica into a 1.68/16 nfet mirror, whose
@@ -1809,3 +1819,43 @@ The power bench (``signoff sim`` of commit b56f3c3) gives a wake of 3.35,
 inverter readers: the taps no longer hold a reader in its transition.
 range_droop_run and range_droop_pd, which failed at ss_cold on a 1.98 V
 rail, now pass there (worst wake after a droop in power-down 3.51 us).
+
+``make por-rates`` on commit b56f3c3 (front end armed, one run at each
+corner) gives the lockout against the fall rate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fall rate
+     - tt, lockout
+     - ss_cold, lockout
+     - ff_hot, lockout
+   * - 1 mV/us
+     - 1.271 V
+     - 1.392 V
+     - 1.050 V
+   * - 10 mV/us
+     - 1.249 V
+     - 1.368 V
+     - 1.042 V
+   * - 100 mV/us
+     - 1.159 V
+     - 1.270 V
+     - 0.993 V
+   * - 1000 mV/us
+     - 0.678 V
+     - 0.688 V
+     - 0.599 V
+   * - Window (1.0 V to release less 0.1 V)
+     - 1.0 to 1.301 V
+     - 1.0 to 1.414 V
+     - 1.0 to 1.072 V
+
+At 1000 mV/us at every corner por_ok falls only when the collapse detector
+fires (0.681, 0.690 and 0.609 V). With the taps before this section the
+lockout met 1000 mV/us at tt and ss_cold (1.094 and 1.204 V). On a fall of
+1000 mV/us at tt pbias falls faster than the rail (probe: pbias 0.20 V on
+a 1.30 V rail, against 0.69 V on 1.80 V), so the tail units carry more
+current, not less, and tl stays high until the replica's source collapses
+near 1.1 V; the sinks then take tl down in about 0.2 us. The fast-fall
+misses stay on the pending list.
