@@ -4,14 +4,6 @@
 * largest time step.
 .options klu
 
-* Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node. The co-simulated deck has only the clock gate's latch on transistors;
-* the routed deck that shares this file keeps the same option, with which
-* both views were compared, although the macro and power decks need
-* reltol = 1e-4 for the routed flops.
-.options chgtol=1e-15
-
 * rail ramps to vhold in 10 us and holds for 60 us
 * The row sets vhold to each held level, one run a level.
 .param vhold = 1.0

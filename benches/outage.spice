@@ -6,14 +6,6 @@
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
-* Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on a kit latch's storage
-* node. The co-simulated deck has only the clock gate's latch on transistors;
-* the routed deck that shares this file keeps the same option, with which
-* both views were compared, although the macro and power decks need
-* reltol = 1e-4 for the routed flops.
-.options chgtol=1e-15
-
 * outages from RUN, each back on a 10 us ramp
 * 1 us at 30 us and 8 us at 60 us, falling in 100 ns
 * 1 us at 98 us, falling in 5 ns

@@ -8,11 +8,6 @@ ramp: por_n on a 10 us rail ramp against the rising trip
 * time of the 6200 equations by a quarter to a third.
 .options klu
 
-* Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on the storage node of the
-* clock gate's latch, which is on transistors in this view.
-.options chgtol=1e-15
-
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
 * at each edge. Trapezoidal integration is not used, because before the 10 ns
 * step cap its rejected steps took the solver back behind Icarus, which

@@ -3,11 +3,6 @@
 * power-down request at npd.
 .options klu
 
-* Count a latch node's charge in the truncation error
-* The default chgtol of 10 fC exceeds the charge on the storage node of the
-* clock gate's latch, which is on transistors in this view.
-.options chgtol=1e-15
-
 * Bypass settled devices: with the flops in Icarus only the clock chain moves
 * at each edge. Trapezoidal integration is not used, because before the 10 ns
 * step cap its rejected steps took the solver back behind Icarus, which

@@ -1221,10 +1221,9 @@ The macro and power decks, which hold the routed flops on transistors, now
 run at reltol = 1e-4, which removed the flip at ff, 0 C above. At
 reltol = 1e-4 the same 30 us at ss_cold counted 20 clean edges and released
 por_n at 21.40 us. The
-co-simulated decks keep chgtol = 1e-15 for the clock gate's latch, their only
-latch on transistors, with which they passed at every corner in that CI run;
-so do the routed variants of the views decks (outage_routed and
-held_rail_routed), which share their scenario files.
+co-simulated decks kept chgtol = 1e-15 for the clock gate's latch, their only
+latch on transistors, until "CI over its time limit" below; the routed
+variants of the views decks (outage_routed and held_rail_routed) still do.
 
 Real-number model against the transistors
 -----------------------------------------
@@ -1859,3 +1858,74 @@ a 1.30 V rail, against 0.69 V on 1.80 V), so the tail units carry more
 current, not less, and tl stays high until the replica's source collapses
 near 1.1 V; the sinks then take tl down in about 0.2 us. The fast-fall
 misses stay on the pending list.
+
+CI over its time limit
+----------------------
+
+The CI run of commit 50536f0 did not finish within CI's 7,200 s. The
+machine that runs CI now is slower than the one of the earlier CI figures:
+the tree of commit 9d02040, built and run again here, took 485 s for the
+ramp deck at tt, against 156 to 191 s in its own clean-clone run. The lock
+block and the split POR cost less than the growth between runs suggested.
+Probes at tt on this machine, each with three to five other runs beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe
+     - Present circuit
+     - Lock block as an ideal stub, POR of 9d02040
+   * - ramp deck, 59 us: CPU; time points; Newton iterations
+     - 531 s; 99,845; 334,041
+     - 417 s; 99,541; 332,884
+   * - macro deck, first 40 us: CPU; time points
+     - 1323 s; 48,241
+     - 1172 s; 47,498
+
+The new blocks add 13 to 27% to each Newton iteration and leave the time
+points where they were. The rest is the clock: with the bench clock held at
+0 V (measurement only) the ramp deck's first 15 us took 11.4 s against
+129 s, so 91% of a co-simulated deck's CPU goes into the clock's edges.
+Each edge took about 66 accepted time points at chgtol = 1e-15. At the
+default chgtol it took about 40, at steps of 5 to 40 ps: some 24 while the
+clkbuf_2's output switches, and 15 while the step grows again after the
+source's breakpoint at the end of its 1 ns edge.
+
+The co-simulated decks had chgtol = 1e-15, kept for the clock gate's latch,
+which is their only latch on transistors. It costs 40% (ramp deck, first
+15 us: 129 s and 22,789 time points against 78 s and 13,070 at the default
+10 fC; trapezoidal integration gave 10,578 points and no further saving).
+The co-simulated decks now keep the default. A stray flip of the gate's
+latch cannot corrupt the sequencer: a pulse that the request did not ask
+for clocks every flop with its own value, and a lost pulse delays the
+sequencer by one clock period. On the ramp deck at tt the rising trip moved
+by 0.1 mV (1.65095 to 1.65085 V) and the first por_n rise not at all. The
+routed variants of the views decks keep chgtol = 1e-15, because they hold
+the routed flops on transistors.
+
+Runs of the co-simulated rows at the default charge tolerance (one
+``signoff sim`` run each, with four to nine other runs beside them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figures
+     - CPU
+   * - held_rail, tt, 1.0 V
+     - 0 errors; por_ok 8.1712 us, en 8.8447 us (8.1715 and 8.8455 us at
+       chgtol = 1e-15)
+     - 426 s (791 s at chgtol = 1e-15)
+   * - outage, ss_cold
+     - 0 errors; wakes 3.364, 3.464 and 3.359 us
+     - 895 s
+   * - sag_deep, ss_cold
+     - 0 errors; por_n rises at 1.7098 V
+     - 703 s
+   * - late_reference, ss_cold, three levels
+     - 0 errors at each
+     - 329 to 381 s
+   * - range_droop_pd, ff_hot
+     - wake 3.107 us
+     - 379 s
+
