@@ -14,6 +14,12 @@ power: wake-up time and supply currents
 * the settle count restarted and the release missed 26 us).
 .options reltol=1e-4
 
+* Bypass settled devices
+* Most of the sequencer's 832 transistors sit still while its clock is gated.
+* The macro deck keeps bypass off: at the default reltol it delayed the
+* release at ss_cold past 26 us.
+.options bypass=1
+
 * rail, sequencer supply and bench supply: ramp to vdd in 10 us and hold
 vrail nrail 0 pwl(0 0 10u {vdd})
 rrail nrail vdd 1

@@ -1929,3 +1929,16 @@ Runs of the co-simulated rows at the default charge tolerance (one
      - wake 3.107 us
      - 379 s
 
+The power deck now also bypasses settled devices. At reltol = 1e-4 the
+wake did not move (3.3456, 3.7407 and 3.0503 us at tt, ss_cold and ff_hot,
+with and without bypass), and the currents moved by at most 0.6%
+(power-down 16.845 to 16.886 nA at tt, 15.839 to 15.879 nA at ff_hot;
+sequencer with the clock stopped 0.745 to 0.750 nA at ss_cold). The runs
+with bypass took 1,858 to 1,940 s, one at each corner with four other runs
+beside them; those without it, on commit b56f3c3, were not timed under a
+known load. Bypass took 18% off the macro deck's first 10 us at
+tt (230 s against 282 s, the same 7,710 time points and 29,110
+iterations), but whole macro runs with it at ss_cold and ff_hot had not
+ended after 65 minutes of CPU, more than the 61 minutes that the macro's
+first 40 us without it point to (1,323 s at tt, above), and were stopped; the macro deck keeps bypass off, as after attempt 1 of "CPU
+time of the benches", where it delayed the release at ss_cold.
