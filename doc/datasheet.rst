@@ -6,8 +6,8 @@ rail of a SKY130 chip. It holds the CDR and the laser driver in reset
 (por_n low) before a sagging rail can corrupt them, and it flags a brown-out
 (bod high) whenever the rail is under its trip point, the reference is
 missing, the macro is in power-down or it is still waking up. The falling
-trip point is 1.620 V untrimmed, with about 30 mV of hysteresis, so the macro
-never trips inside the 1.71 to 1.98 V operating range.
+trip point is 1.620 V untrimmed, with about 30 mV of hysteresis on a 1 mV/us
+sweep, so the macro never trips inside the 1.71 to 1.98 V operating range.
 
 Design
 ------
@@ -122,7 +122,8 @@ Operating conditions
    * - Reference
      - 1.200 V, source impedance 1 kOhm in every bench
    * - Clock
-     - 10 MHz, always on, 1 ns edges through 1 kOhm in every bench
+     - 10 MHz, always on, 1 ns edges through 1 kOhm into a kit clkbuf_2 in
+       every bench; pd arrives through 1 kOhm and a kit buf_2
    * - Rail ramp at power-up
      - 10 us to 2 ms were run (see Limits for slower ramps)
    * - Output load
@@ -343,10 +344,10 @@ Curves
 
 The plots are made by ``make plots`` (``tools/datasheet_plots.py``) from
 one run of that target on commit 461f54a (2026-12-26; trip bench with 30
-samples at each corner, whole macro at tt, front end at each corner), whose
-sequencer gated only its counter and ready synchronisers in OFF. They were
-not made again with the sequencer gated at its clock pin; the wake of that
-run (2.45 us at tt) is the wake of the sign-off run above.
+samples at each corner, whole macro at tt, front end at each corner). They
+predate the lock block, the split re-arm and the sequencer's clock gate at
+its clock pin, and were not made again since; the table above gives the
+present figures.
 
 .. image:: plot_trip.png
 
@@ -362,8 +363,9 @@ returns only after the rail is back above the rising trip.
 
 .. image:: plot_wake.png
 
-The whole macro at tt leaving power-down: bod falls 2.45 us after pd, and
-por_n rises with it.
+The whole macro at tt leaving power-down, before the lock block: bod fell
+2.45 us after pd in that run, and por_n rose with it. The present macro
+wakes later (wake row above).
 
 .. image:: plot_current.png
 
@@ -421,8 +423,8 @@ The headroom level sits above the lockout, so the sequencer holds SETTLE,
 with the mask raised, on any rail between the POR's release and the headroom
 level, and a rail that lingers there never releases por_n. The figures below
 come from the por bench (front end armed as in RUN, 1 ms ramp, then a
-10 mV/us fall) in the sign-off run of the results, and from
-``make por-rates`` (front end armed, and the POR alone, schematic).
+10 mV/us fall) and from ``make por-rates`` (front end armed, and the POR
+alone), one run at each corner on commit b56f3c3, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -436,32 +438,34 @@ come from the por bench (front end armed as in RUN, 1 ms ramp, then a
      - 1.514 V
      - 1.172 V
    * - Headroom level, 10 mV/us fall
-     - 1.317 V
-     - 1.439 V
-     - 1.145 V
+     - 1.357 V
+     - 1.448 V
+     - 1.248 V
    * - Lockout, 10 mV/us fall
-     - 1.261 V
-     - 1.384 V
-     - 1.031 V
+     - 1.251 V
+     - 1.369 V
+     - 1.048 V
    * - Lockout, 1 mV/us fall
-     - 1.263 V
-     - 1.386 V
-     - 1.030 V
+     - 1.271 V
+     - 1.392 V
+     - 1.050 V
    * - Lockout, 100 mV/us fall
-     - 1.236 V
-     - 1.358 V
-     - 0.988 V
-   * - Lockout, 1000 mV/us fall
-     - 1.094 V
-     - 1.204 V
-     - 0.597 V (collapse detector)
+     - 1.159 V
+     - 1.270 V
+     - 0.993 V
+   * - Re-arm, 1000 mV/us fall
+     - 0.678 V (collapse detector)
+     - 0.688 V (collapse detector)
+     - 0.599 V (collapse detector)
    * - Outage to 0 V, 10 ns edges, 10 ns at 0 V
      - re-armed
      - re-armed
      - re-armed
 
-The lockout misses its 1.0 V floor on falls of 100 mV/us and faster at
-ff_hot, which stays on the pending list. A droop from 1.98 V to 1.71 V with
+The lockout misses its 1.0 V floor at 100 mV/us at ff_hot, and on a
+1000 mV/us fall the collapse detector re-arms the POR before the lockout
+fires at every corner; both stay on the pending list. A droop from 1.98 V
+to 1.71 V with
 edges of 2, 5 or 20 ns, held for 20 ns, 100 ns, 500 ns or 5 us, re-arms
 neither circuit at any corner, in RUN or in power-down (range_droop rows).
 An outage to 0 V from RUN, falling in 5 ns or 100 ns, re-arms the POR at
@@ -506,9 +510,14 @@ ss_cold and at 100 C for ff_hot, and the kit's Liberty and ngspice models
 agree only roughly on leakage (design notes, "Hold buffers that leak in the
 kit's model"). Hold is repaired with buf_2, because the kit's ss model of
 dlygate4sd3_1 drew 158 nA at ss_cold in ngspice against picowatts in its
-Liberty. The clock-running target is under 200 nA at ff_hot. You can also
-stop the clock in power-down; the macro's analog power-down current does not
-depend on it.
+Liberty. You can also stop the clock in power-down; the macro's analog
+power-down current does not depend on it.
+
+These currents come from the kit cells' netlists, which carry no layout
+parasitics. The clock-running figure is the clock gate's own switching on
+the edge that the bench's clkbuf_2 gives the clock pin, so the routed
+wiring and the cells' own layout parasitics, which these netlists leave
+out, would add to it.
 
 Crossings
 ---------
@@ -685,9 +694,11 @@ same sweep (sign-off run of the results):
      - 0.31 mV
      - 0.26 mV
 
-The model takes the comparator's delay from steps, while a slow sweep
-crosses it with almost no overdrive, where it is slower; that is why its
-hysteresis is about 2.5 mV under the transistors'. Its POR is one time
+The model gives the hysteresis of a static rail. The ladder's tap ratios
+alone give 26.8 mV, and the model's comparator delays, taken from 20 mV
+steps, add little on the 1 mV/us sweep. The transistors' figures come from
+that sweep, which crosses the comparator with almost no overdrive, where it
+is slower, so they lie about 2 mV higher. Its POR is one time
 constant fitted to the release on a 1 ms ramp and the delay after a step,
 so it does not show the POR's dependence on the ramp and fall rates.
 
@@ -698,11 +709,13 @@ Limits
 These cases are known and on the pending list (``signoff/pending``), with
 their figures:
 
-- The lockout level falls with the fall rate, and at ff_hot it misses its
-  1.0 V floor on falls of 100 mV/us (0.988 V) and 1000 mV/us (0.597 V,
-  where the collapse detector re-arms the POR instead). A late re-arm is
-  safe, because the sequencer already holds SETTLE with the mask raised
-  under the headroom level.
+- The lockout level falls with the fall rate (``make por-rates``, commit
+  b56f3c3). At ff_hot it misses its 1.0 V floor on a 100 mV/us fall
+  (0.993 V), and on a 1000 mV/us fall the lockout does not fire at any
+  corner before the collapse detector re-arms the POR (0.678, 0.688 and
+  0.599 V at tt, ss_cold and ff_hot). A late re-arm is safe, because the
+  sequencer already holds SETTLE with the mask raised under the headroom
+  level.
 - In power-down the lockout is disarmed, and on a slow fall the collapse
   detector fires only near the bottom (0.40 V at tt, 0.48 V at ss_cold on a
   10 mV/us fall); at ff_hot por_ok follows the rail to 0 V (model bench,

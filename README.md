@@ -3,9 +3,10 @@
 llano-watch is a brown-out and power-on-reset hard macro for the 1.8 V core
 rail of a SKY130 optical-transceiver chip. It holds the CDR and the laser
 driver in reset before a sagging rail corrupts them. Its falling trip point is
-1.620 V untrimmed, with about 29 mV of hysteresis, and it never trips inside
-the 1.71 to 1.98 V operating range. A power-down input stops every analog
-path, and a wake-up sequencer brings the macro back to a valid output.
+1.620 V untrimmed, with about 29 mV of hysteresis on a 1 mV/us sweep, and
+it never trips inside the 1.71 to 1.98 V operating range. A power-down
+input stops every analog path, and a wake-up sequencer brings the macro
+back to a valid output.
 
 ## Design
 
@@ -281,7 +282,7 @@ design notes give each run's time.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | Leaf schematics and symbols: llano_bias, llano_ladder, llano_cmp, llano_por, llano_dgl |
+| `xschem/` | Leaf schematics and symbols: llano_bias, llano_ladder, llano_cmp, llano_por, llano_lock, llano_dgl |
 | `layout/` | The Magic script that draws llano_core |
 | `spice/` | Levels above, in SPICE: llano_core, llano_afe, llano_watch |
 | `rtl/` | The sequencer in SystemVerilog |
