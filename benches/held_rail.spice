@@ -4,10 +4,10 @@
 * largest time step.
 .options klu
 
-* rail ramps to vhold in 10 us and holds for 60 us
+* rail ramps to vhold in 10 us and holds for 30 us
 * The row sets vhold to each held level, one run a level.
 .param vhold = 1.0
-.func rail(t) {pwl(t, 0,0, 10u,vhold, 70u,vhold)}
+.func rail(t) {pwl(t, 0,0, 10u,vhold, 40u,vhold)}
 brail nrail 0 v = rail(time)
 rrail nrail vdd 1
 bccd nccd 0 v = rail(time)
@@ -36,7 +36,7 @@ save v(vdd) v(por_n) v(bod) v(xdut.por_ok) v(xdut.en) v(xdut.mask)
 if cosim > 0
   save v(xdut.xseq.unknown)
 end
-tran 50n 70u 0 $&tmax
+tran 50n 40u 0 $&tmax
 let errors = 0
 let por_n_ratio = v(por_n) / (v(vdd) + 1e-3)
 let bod_ratio = v(bod) / (v(vdd) + 1e-3)
@@ -47,7 +47,7 @@ let ok_over = v(xdut.por_ok) - 0.5 * v(vdd)
 
 * window from half the held rail to the end
 let level = 0
-meas tran level find v(vdd) at=65u
+meas tran level find v(vdd) at=35u
 let half = 0.5 * level
 let tstart = -1
 meas tran tstart when v(vdd)=$&half rise=1
@@ -58,12 +58,12 @@ let por_ok_rail = -1
 let tok = -1
 let ok_end = 0
 meas tran tok when ok_over=0 rise=last
-meas tran ok_end find ok_ratio at=69u
+meas tran ok_end find ok_ratio at=39u
 if tok > 0 and ok_end > 0.9
   let por_ok_us = tok * 1e6
   meas tran por_ok_rail find v(vdd) at=$&tok
 else
-  echo "held_rail: FAIL por_ok not released (por_ok/vdd $&ok_end at 69 us)"
+  echo "held_rail: FAIL por_ok not released (por_ok/vdd $&ok_end at 39 us)"
   let errors = errors + 1
 end
 
@@ -101,7 +101,7 @@ end
 
 * por_n from half the held rail
 let por_n_max = 9
-meas tran por_n_max max por_n_ratio from=$&tstart to=70u
+meas tran por_n_max max por_n_ratio from=$&tstart to=40u
 if por_n_max > 0.1
   echo "held_rail: FAIL por_n rose to $&por_n_max of the rail"
   let errors = errors + 1
@@ -123,7 +123,7 @@ else
 end
 if tbod > 0
   meas tran bod_rail find v(vdd) at=$&tbod
-  meas tran bod_min min bod_ratio from=$&tbod to=70u
+  meas tran bod_min min bod_ratio from=$&tbod to=40u
   if bod_min < 0.9
     echo "held_rail: FAIL bod fell to $&bod_min of the rail"
     let errors = errors + 1

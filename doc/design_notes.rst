@@ -1105,8 +1105,9 @@ Both views of the sequencer compared
 both views (benches outage and outage_routed, held_rail and
 held_rail_routed, which share benches/outage.spice and
 benches/held_rail.spice) and prints their figures side by side with
-``tools/views.py``. The held rail ramps in 10 us to the level and holds it
-for 60 us; a plain ramp and hold does not release the POR in that time, so
+``tools/views.py``. The held rail ramped in 10 us to the level and held it
+for 60 us in this comparison (30 us since "CI over its time limit"); a
+plain ramp and hold does not release the POR in that time, so
 the deck starts the POR's capacitor (``xdut.xafe.xpor.ramp``) at the held
 rail with ``.ic``, as the slowest ramps leave it. The run with the gated
 sequencer and the latch decks' charge tolerance gave:
@@ -1154,8 +1155,9 @@ by about a third (sag_deep at tt on the earlier netlist: 196 s against
 100 ns clock period, 2.0 mV at the return's 20 mV/us (sag_deep 1.6739 V with
 bypass against 1.6719 V without it and on the routed cells), because por_n
 rises when the mask falls at a clock edge. No row reads that figure, and the
-ramp's margin moved by 0.27 mV. The transistor view keeps bypass off, because
-there it delayed the release at ss_cold (attempt 1 of the CPU notes).
+ramp's margin moved by 0.27 mV. The macro deck keeps bypass off, because
+there it delayed the release at ss_cold (attempt 1 of the CPU notes); the
+power deck uses it (see "CI over its time limit").
 
 A flop flipped with no clock edge at ff
 ---------------------------------------
@@ -1942,3 +1944,12 @@ iterations), but whole macro runs with it at ss_cold and ff_hot had not
 ended after 65 minutes of CPU, more than the 61 minutes that the macro's
 first 40 us without it point to (1,323 s at tt, above), and were stopped; the macro deck keeps bypass off, as after attempt 1 of "CPU
 time of the benches", where it delayed the release at ss_cold.
+
+The held-rail runs now hold each level for 30 us after the 10 us ramp, not
+60 us, because their 18 runs were the largest share of CI's CPU. Every event
+of the scenario comes by 13 us: por_ok releases during the ramp and en rises
+within 0.7 us of it, and on a rail above the headroom level the mask falls
+about 6 us later (tt, 1.5 V: por_ok 5.63 us, en 6.23 us, mask 12.01 us;
+ss_cold, 0.9 V: por_ok 10.10 us, en never). The checks therefore still
+cover at least 27 us after the last event, and the two runs above, at
+40 us, passed with 0 errors (268 and 425 s of CPU beside a CI run).
