@@ -14,6 +14,11 @@ macro: power-up, sag, recovery, power-down and wakes near the trip
 * the settle count restarted and the release missed 26 us).
 .options reltol=1e-4
 
+* Bypass settled devices
+* Most of the sequencer's 832 transistors sit still while its clock is gated.
+* At the default reltol, bypass delayed the release at ss_cold past 26 us.
+.options bypass=1
+
 * rail, sequencer supply and bench supply share one waveform
 .param vsag = 1.55
 .param vlow = 1.615

@@ -16,8 +16,8 @@ power: wake-up time and supply currents
 
 * Bypass settled devices
 * Most of the sequencer's 832 transistors sit still while its clock is gated.
-* The macro deck keeps bypass off: at the default reltol it delayed the
-* release at ss_cold past 26 us.
+* At the default reltol, bypass delayed the macro's release at ss_cold past
+* 26 us.
 .options bypass=1
 
 * rail, sequencer supply and bench supply: ramp to vdd in 10 us and hold

@@ -1155,9 +1155,10 @@ by about a third (sag_deep at tt on the earlier netlist: 196 s against
 100 ns clock period, 2.0 mV at the return's 20 mV/us (sag_deep 1.6739 V with
 bypass against 1.6719 V without it and on the routed cells), because por_n
 rises when the mask falls at a clock edge. No row reads that figure, and the
-ramp's margin moved by 0.27 mV. The macro deck keeps bypass off, because
-there it delayed the release at ss_cold (attempt 1 of the CPU notes); the
-power deck uses it (see "CI over its time limit").
+ramp's margin moved by 0.27 mV. The transistor view kept bypass off,
+because at the default reltol it delayed the release at ss_cold (attempt 1
+of the CPU notes); at reltol = 1e-4 the macro and power decks use it (see
+"CI over its time limit").
 
 A flop flipped with no clock edge at ff
 ---------------------------------------
@@ -1938,12 +1939,19 @@ with and without bypass), and the currents moved by at most 0.6%
 sequencer with the clock stopped 0.745 to 0.750 nA at ss_cold). The runs
 with bypass took 1,858 to 1,940 s, one at each corner with four other runs
 beside them; those without it, on commit b56f3c3, were not timed under a
-known load. Bypass took 18% off the macro deck's first 10 us at
-tt (230 s against 282 s, the same 7,710 time points and 29,110
-iterations), but whole macro runs with it at ss_cold and ff_hot had not
-ended after 65 minutes of CPU, more than the 61 minutes that the macro's
-first 40 us without it point to (1,323 s at tt, above), and were stopped; the macro deck keeps bypass off, as after attempt 1 of "CPU
-time of the benches", where it delayed the release at ss_cold.
+known load. Bypass took 18% off the macro deck's first 10 us at tt (230 s
+against 282 s, the same 7,710 time points and 29,110 iterations). Whole
+macro runs with it at ss_cold and ff_hot had not ended after 65 minutes of
+CPU, most of it beside eight to ten other runs, and were stopped. In the
+clean-clone run of commit b39bcae the macro without bypass took more than
+86 minutes at every corner under a full load, which made it the longest
+path of CI (5,388 to 5,554 s), so the macro deck now bypasses settled
+devices as well. At reltol = 1e-4 the power deck's wake at ss_cold, which
+rests on the same settle count as the macro's release by 26 us, did not
+move with bypass, and the macro's first 28 us at ss_cold with bypass
+released por_n at 22.70 us with bod low at 26 us (875 s of CPU beside the
+CI run's last nine runs). The rest of the macro scenario was not run with
+bypass before it went into CI.
 
 The held-rail runs now hold each level for 30 us after the 10 us ramp, not
 60 us, because their 18 runs were the largest share of CI's CPU. Every event
