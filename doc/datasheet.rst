@@ -135,19 +135,20 @@ The corners are tt (1.80 V, 27 C), ss_cold (slow devices and high passives,
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run of commit 9d02040 of
-2026-12-26 (``make test``, ``signoff run`` on both configurations, which
-ended in SIGNOFF PASS). The Run column names the netlist: "extracted core"
-means the drawn bias and comparator core from its extraction (capacitance
-only) with the ladder, POR and deglitch from their schematics; "whole macro"
-adds the sequencer's routed kit cells on transistors; "whole macro,
-co-simulated" adds the sequencer's routed gate-level netlist in Icarus,
-with the kit cell on each of its pins on transistors; "model" is the
-real-number model fitted at that corner. The row names in parentheses
-are the sign-off rows; the limits are the specification's, except for the
-rows pd_sequencer_stopped, pd_settled, op_saturation, por_reset, failsafe,
-sag_deep, sag_shallow, outage and late_reference, which are the project's
-own.
+Every figure below comes from the clean-clone CI run of commit b39bcae of
+2026-12-27 (``make test``, ``signoff run`` on both configurations, which
+ended in SIGNOFF PASS). Benches that hold the core simulate the drawn bias and
+comparator core from its extraction (capacitance only), with the ladder,
+POR, lock block and deglitch from their schematics. The macro and power
+benches add the sequencer's routed kit cells on transistors; the ramp,
+late-reference, outage, sag, held-rail and range-droop benches add the
+sequencer's routed gate-level netlist in Icarus, with the kit cell on each
+of its pins on transistors; the model column is the real-number model
+fitted at each corner. The row names are the sign-off rows; rows marked
+"own" are the project's, and the other limits are the specification's.
+Trip points and hysteresis come from the trip bench's 1 mV/us sweep. The
+sequencer's currents come from the kit cells' netlists without layout
+parasitics (see Sequencer power-down current).
 
 .. list-table::
    :header-rows: 1
@@ -157,187 +158,202 @@ own.
      - tt
      - ss_cold
      - ff_hot
-     - Run
-   * - Falling trip, nominal (trip_fall)
+     - Model, tt / ss_cold / ff_hot
+   * - function_tt, function: failed checks of the whole-macro scenario
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - trip_fall: falling trip, nominal
      - 1.590 to 1.650 V
-     - 1.6196 V
-     - 1.6197 V
      - 1.6200 V
-     - extracted core
-   * - Falling trip, mean and sigma of 30 samples (trip_fall)
-     - mean +-3 sigma within 1.590 to 1.650 V
-     - 1.6190 V, 2.8 mV
-     - 1.6193 V, 2.7 mV
-     - 1.6194 V, 2.8 mV
-     - extracted core
-   * - Falling trip, model
+     - 1.6202 V
+     - 1.6202 V
+     - 1.6208 / 1.6211 / 1.6209 V
+   * - trip_fall: mean - 3 sigma to mean + 3 sigma, 30 samples
+     - within 1.590 to 1.650 V
+     - 1.6096 to 1.6307 V
+     - 1.6097 to 1.6309 V
+     - 1.6100 to 1.6306 V
      -
-     - 1.6208 V
-     - 1.6211 V
-     - 1.6209 V
-     - model
-   * - Rising trip, nominal
+   * - trip_fall: mean and sigma of the same samples
      -
-     - 1.6494 V
-     - 1.6497 V
-     - 1.6491 V
-     - extracted core
-   * - Hysteresis, nominal (hysteresis)
+     - 1.6202 V, 3.51 mV
+     - 1.6203 V, 3.54 mV
+     - 1.6203 V, 3.43 mV
+     -
+   * - trip_held (own): samples with bod high or por_n low on a 1.98 V and a 1.71 V rail before the sweep
+     - 0
+     - 0 of 30
+     - 0 of 30
+     - 0 of 30
+     -
+   * - hysteresis, nominal, on a 1 mV/us sweep
      - 20 to 40 mV
-     - 29.8 mV
-     - 30.0 mV
-     - 29.2 mV
-     - extracted core
-   * - Hysteresis, model
-     -
-     - 27.5 mV
-     - 27.5 mV
-     - 27.4 mV
-     - model
-   * - Model's falling trip less the transistors' (model_trip)
-     - at most 5 mV
-     - 1.21 mV
-     - 1.32 mV
-     - 0.93 mV
-     - model, extracted core
-   * - bod delay after a 1.70 to 1.55 V step (bod_delay)
+     - 29.4 mV
+     - 29.6 mV
+     - 29.0 mV
+     - 27.5 / 27.5 / 27.4 mV
+   * - bod_delay: 1.70 to 1.55 V step
      - at most 1 us
-     - 0.57 us
-     - 0.66 us
-     - 0.52 us
-     - extracted core
-   * - First por_n rise less the rising trip, 10 us ramp (por_ramp)
+     - 0.60 us
+     - 0.69 us
+     - 0.54 us
+     -
+   * - por_ramp: first por_n rise less rising trip, 10 us ramp
      - at least 0 mV
      - 149 mV
      - 58 mV
-     - 330 mV
-     - whole macro, co-simulated
-   * - The same on a 1 ms ramp (por_ramp_model)
-     - at least 0 mV
-     - 0.28 mV
-     - 0.31 mV
-     - 0.26 mV
-     - model
-   * - Wake, pd falling to a valid bod (wake)
-     - at most 5 us
-     - 2.45 us
-     - 2.44 us
-     - 2.45 us
-     - whole macro
-   * - Analog current, enabled (supply_current)
-     - at most 20 uA at tt
-     - 7.40 uA
-     - 6.13 uA
-     - 9.68 uA
-     - whole macro
-   * - Reference current, enabled
+     - 329 mV
      -
+   * - por_ramp_model: the same on a 1 ms ramp
+     - at least 0 mV
+     -
+     -
+     -
+     - 0.28 / 0.31 / 0.26 mV
+   * - model_trip: model's falling trip against the transistors'
+     - at most 5 mV
+     -
+     -
+     -
+     - 0.76 / 0.87 / 0.69 mV
+   * - wake: pd falling to a valid bod
+     - at most 5 us
+     - 3.35 us
+     - 3.74 us
+     - 3.05 us
+     -
+   * - supply_current: analog, enabled
+     - at most 20 uA (tt)
+     - 8.17 uA
+     - 6.77 uA
+     - 10.69 uA
+     -
+   * - reference current, enabled
+     - reported
      - 0.99 uA
      - 0.90 uA
      - 1.11 uA
-     - whole macro
-   * - Analog current, power-down, 16 to 24 us after the ramp (pd_current)
-     - at most 200 nA at ff_hot
-     - 16.8 nA
+     -
+   * - pd_current: analog, power-down, 16 to 24 us after the ramp
+     - at most 200 nA (ff_hot)
+     - 16.9 nA
      - 18.8 nA
-     - 22.6 nA
-     - whole macro
-   * - Analog current, power-down, 140 to 190 us after the ramp (pd_settled)
-     - at most 200 nA
-     - 1.37 nA
-     - 1.40 nA
-     - 9.43 nA
-     - whole macro, clock stopped
-   * - Sequencer current, power-down, clock running (pd_sequencer)
+     - 15.9 nA
+     -
+   * - pd_sequencer: sequencer in power-down, clock running
      - reported
      - 68.5 nA
-     - 59.8 nA
+     - 59.9 nA
      - 100.7 nA
-     - whole macro
-   * - Sequencer current, power-down, clock stopped (pd_sequencer_stopped)
+     -
+   * - pd_sequencer_stopped (own): the same, clock stopped
      - reported
      - 0.92 nA
      - 0.75 nA
-     - 8.9 nA
-     - whole macro
-   * - Comparator offset referred to the rail, sigma of 30 samples (offset, stretch)
+     - 8.92 nA
+     -
+   * - offset: comparator, referred to the rail, sigma of 30 samples (stretch)
      - at most 3 mV
      - 2.46 mV
      -
      -
-     - extracted core
-   * - Bias settling after a ramp and after enable (bias_startup)
+     -
+   * - bias_startup: settling after a ramp and after enable
      - at most 2 us
-     - 0.23 us
-     - 0.26 us
-     - 0.22 us
-     - extracted core
-   * - Worst vds - vdsat of the devices that must saturate (op_saturation)
-     - at least 0 mV
-     - 345 mV
-     - 455 mV
-     - 181 mV
-     - extracted core
-   * - POR release, 1 ms ramp (por_reset)
-     - above 1.1 V
-     - 1.401 V
-     - 1.514 V
-     - 1.172 V
-     - front end, schematic
-   * - Lockout, 10 mV/us fall (por_reset)
-     - 1.0 V to 0.1 V under the release
-     - 1.261 V
-     - 1.384 V
-     - 1.031 V
-     - front end, schematic
-   * - Failed checks: whole-macro scenario (function_tt, function)
-     - 0
-     - 0
-     - 0
-     - 0
-     - whole macro
-   * - Failed checks: sags to 0.8 V and 1.2 V (sag_deep, sag_shallow)
-     - 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - whole macro, co-simulated
-   * - Failed checks: outages to 0 V (outage)
-     - 0
-     - 0
-     - 0
-     - 0
-     - whole macro, co-simulated
-   * - Failed checks: late reference at vdd, 1.50 V, 1.635 V (late_reference)
-     - 0
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-     - whole macro, co-simulated
-   * - Failed checks: failsafe (failsafe)
-     - 0
-     - 0
-     - 0
-     - 0
-     - front end
-   * - Failed checks: POR dips and sags (por_reset)
-     - 0
-     - 0
-     - 0
-     - 0
-     - front end, schematic
-   * - Failed checks: sequencer testbench and macro testbench around the model (seq_bench)
+     - 0.235 us
+     - 0.260 us
+     - 0.217 us
+     -
+   * - seq_bench: failed checks of the sequencer testbench and the macro testbench around the model
      - 0
      - 0 of 351
      -
      -
-     - RTL and model, Icarus
-   * - Sequencer flow: violations; worst slack at the slow and fast corners, 5% derate
+     -
+   * - flow: violations; worst slack, slow and fast corners, 5% derate
      - 0; at least 0 ns
      - 0; 0.426 ns, 0.176 ns
      -
      -
-     - routed netlist, OpenSTA
+     -
+   * - pd_settled (own): analog power-down current 140 to 190 us after the ramp
+     - at most 200 nA
+     - 1.41 nA
+     - 1.44 nA
+     - 2.46 nA
+     -
+   * - failsafe (own): rail_ok with the bias forced off, on a slow ramp from 0.8 V, and with en rising on held rails
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - por_reset (own): release, lockout and dips of the armed front end
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - sag_deep, sag_shallow (own): sags to 0.8 V and 1.2 V and a slow return
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     -
+   * - outage (own): outages from RUN, 100 ns and 5 ns falls, wake from OFF
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - late_reference (own): at vdd, 1.50 V and 1.635 V
+     - 0
+     - 0 at each
+     - 0 at each
+     - 0 at each
+     -
+   * - held_rail (own): rails held at 0.9, 1.0, 1.1, 1.2, 1.35 and 1.5 V
+     - 0
+     - 0 at each
+     - 0 at each
+     - 0 at each
+     -
+   * - range_held (own): front end in RUN on 1.71 to 1.98 V at 0, 27 and 85 C
+     - 0
+     - 0 at each
+     - 0 at each
+     - 0 at each
+     -
+   * - range_droop (own): front end in RUN and power-down, twelve droops from 1.98 V to 1.71 V
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+   * - range_droop_run (own): whole macro in RUN, droops with 2, 5 and 20 ns edges
+     - 0
+     - 0 at each
+     - 0 at each
+     - 0 at each
+     -
+   * - range_droop_pd (own): worst wake after a droop in power-down
+     - at most 5 us
+     - 3.31 us
+     - 3.51 us
+     - 3.11 us
+     -
+   * - op_saturation (own): worst vds - vdsat of the devices that must saturate
+     - at least 0 mV
+     - 344.7 mV
+     - 454.6 mV
+     - 180.5 mV
+     -
+
+The rising trip, nominal, is 1.6494, 1.6497 and 1.6492 V at tt, ss_cold and
+ff_hot in the same run.
 
 Curves
 ------
@@ -479,7 +495,7 @@ The sequencer runs from vccd. Its clock gate at the clock pin stops every flop
 in power-down and in RUN, so with the bench clock running only the gate's own
 clock input toggles. The power bench gives the current both ways, beside the
 Liberty leakage sum of the routed cells at the nearest Liberty corner
-(clean-clone CI run of commit 9d02040, routed cells on transistors):
+(clean-clone CI run of commit b39bcae, routed cells on transistors):
 
 .. list-table::
    :header-rows: 1
@@ -490,12 +506,12 @@ Liberty leakage sum of the routed cells at the nearest Liberty corner
      - ff_hot
    * - Power-down, clock running (power.iseq_pd_na)
      - 68.5 nA
-     - 59.8 nA
+     - 59.9 nA
      - 100.7 nA
    * - Power-down, clock stopped (power.iseq_pd_stopped_na)
      - 0.92 nA
      - 0.75 nA
-     - 8.9 nA
+     - 8.92 nA
    * - Liberty leakage sum of the 68 cells (power.liberty_leak_na)
      - 0.20 nA
      - 0.093 nA
@@ -647,14 +663,14 @@ same sweep (sign-off run of the results):
      - 0 V (follows the rail)
    * - POR_LOCKOUT_V
      - Rail under which the POR empties while the lockout is armed
-     - 1.261 V
-     - 1.384 V
-     - 1.031 V
+     - 1.251 V
+     - 1.369 V
+     - 1.048 V
    * - HEADROOM_V
      - Rail over which bias_ok reports headroom
-     - 1.317 V
-     - 1.439 V
-     - 1.145 V
+     - 1.356 V
+     - 1.448 V
+     - 1.248 V
    * - POR_TAU_NS
      - POR ramp time constant
      - 3.27 us
@@ -674,21 +690,21 @@ same sweep (sign-off run of the results):
      - ss_cold
      - ff_hot
    * - Falling trip, model / transistors
-     - 1.6208 / 1.6196 V
-     - 1.6211 / 1.6197 V
-     - 1.6209 / 1.6200 V
+     - 1.6208 / 1.6200 V
+     - 1.6211 / 1.6202 V
+     - 1.6209 / 1.6202 V
    * - Rising trip, model / transistors
      - 1.6483 / 1.6494 V
      - 1.6485 / 1.6497 V
-     - 1.6483 / 1.6491 V
-   * - Hysteresis, model / transistors
-     - 27.5 / 29.8 mV
-     - 27.5 / 30.0 mV
-     - 27.4 / 29.2 mV
+     - 1.6483 / 1.6492 V
+   * - Hysteresis, model / transistors, 1 mV/us sweep
+     - 27.5 / 29.4 mV
+     - 27.5 / 29.6 mV
+     - 27.4 / 29.0 mV
    * - model_trip: trip error (limit 5 mV)
-     - 1.21 mV
-     - 1.32 mV
-     - 0.93 mV
+     - 0.76 mV
+     - 0.87 mV
+     - 0.69 mV
    * - por_ramp_model: por_n first high on the 1 ms ramp less the rising trip
      - 0.28 mV
      - 0.31 mV

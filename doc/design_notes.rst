@@ -1961,3 +1961,36 @@ about 6 us later (tt, 1.5 V: por_ok 5.63 us, en 6.23 us, mask 12.01 us;
 ss_cold, 0.9 V: por_ok 10.10 us, en never). The checks therefore still
 cover at least 27 us after the last event, and the two runs above, at
 40 us, passed with 0 errors (268 and 425 s of CPU beside a CI run).
+
+The clean-clone run of commit b39bcae (default chgtol in the co-simulated
+decks, bypass in the power deck, 60 us held rails, no bypass in the macro)
+ended in SIGNOFF PASS for both configurations after 7,484 s, with short
+probes of about 1,500 core-seconds beside it. Its run folders give these
+wall times, each run with eight or more runs beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Wall time, each
+     - Sum
+   * - macro, 3
+     - 5,388 to 5,554 s
+     - 16,476 s
+   * - power, 3
+     - 1,885 to 1,971 s
+     - 5,749 s
+   * - co-simulated whole-macro runs, 51
+     - 289 s (late_reference) to 1,049 s (outage)
+     - 25,356 s
+   * - trip, 93
+     - 24 to 58 s
+     - 3,405 s
+   * - other front-end and core runs
+     - 4 to 226 s
+     - about 2,800 s
+
+The spec runs ended at 7,094 s and the planted faults then took 389 s, with
+most cores idle. The two commits after that run (held rails of 30 us, bypass
+in the macro) were made because 7,484 s is over CI's limit; they were not
+run through a whole CI run here, and ci_time stays on the pending list.

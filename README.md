@@ -128,104 +128,89 @@ notes compare the two views.
 ## Results
 
 The sign-off figures below come from one clean-clone run of `.ci/run` on
-commit 9d02040, with an empty HOME on 8 cores (2026-12-26), which ran
-`make test` and ended in SIGNOFF PASS for both configurations. Every bench
-that holds the core simulates its extracted netlist; the ladder, POR and
-deglitch come from their schematics. The macro and power benches simulate
-the sequencer's routed kit cells on transistors, and the ramp, late
-reference, outage and sag benches its co-simulated gate-level netlist. The
-mismatch figures come from 30 fixed-seed samples at each corner. The rows
-that the level-held reset moved are given again in the second table.
-The model column comes from the model bench of the same run, which fits
-the real-number model to block runs at each corner. The limits are the
+commit b39bcae, with an empty HOME on 8 cores (2026-12-27), which ran
+`make test` and ended in SIGNOFF PASS for both configurations. Every bench that holds the core
+simulates its extracted netlist; the ladder, POR, lock block and deglitch
+come from their schematics. The macro and power benches simulate the
+sequencer's routed kit cells on transistors, and the ramp, late-reference,
+outage, sag, held-rail and range-droop benches its co-simulated gate-level
+netlist. The mismatch figures come from 30 fixed-seed samples at each
+corner. The model column comes from the model bench of the same run, which
+fits the real-number model to block runs at each corner. The limits are the
 specification's, and rows marked "own" are the project's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Model, tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|
-| function_tt, function: failed checks of the whole-macro scenario | 0 | 0 | 0 | 0 | |
-| trip_fall: falling trip, nominal | 1.590 to 1.650 V | 1.6196 V | 1.6197 V | 1.6200 V | 1.6208 / 1.6211 / 1.6209 V |
-| trip_fall: mean and sigma of 30 samples | mean +-3 sigma within 1.590 to 1.650 V | 1.6190 V, 2.8 mV | 1.6193 V, 2.7 mV | 1.6194 V, 2.8 mV | |
-| hysteresis, nominal | 20 to 40 mV | 29.8 mV | 30.0 mV | 29.2 mV | 27.5 / 27.5 / 27.4 mV |
-| bod_delay: 1.70 to 1.55 V step | at most 1 us | 0.57 us | 0.66 us | 0.52 us | |
-| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 149 mV | 58 mV | 330 mV | |
-| por_ramp_model: the same on a 1 ms ramp | at least 0 mV | | | | 0.28 / 0.31 / 0.26 mV |
-| model_trip: model's falling trip against the transistors' | at most 5 mV | | | | 1.21 / 1.32 / 0.93 mV |
-| wake: pd falling to a valid bod | at most 5 us | 2.45 us | 2.44 us | 2.45 us | |
-| supply_current: analog, enabled | at most 20 uA (tt) | 7.40 uA | 6.13 uA | 9.68 uA | |
-| pd_current: analog, power-down, 16 to 24 us after the ramp | at most 200 nA (ff_hot) | 16.8 nA | 18.8 nA | 22.6 nA | |
-| pd_sequencer: sequencer in power-down, clock running | reported | 68.5 nA | 59.8 nA | 100.7 nA | |
-| pd_sequencer_stopped (own): the same, clock stopped | reported | 0.92 nA | 0.75 nA | 8.9 nA | |
-| offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV | | | |
-| bias_startup: settling after a ramp and after enable | at most 2 us | 0.23 us | 0.26 us | 0.22 us | |
-| seq_bench: failed checks of the sequencer testbench and the macro testbench around the model | 0 | 0 of 351 | | | |
-| flow: violations; worst slack, slow and fast corners, 5% derate | 0; at least 0 ns | 0; 0.426 ns, 0.176 ns | | | |
-| pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.37 nA | 1.40 nA | 9.43 nA | |
-| failsafe (own): rail_ok with the bias forced off and on a slow ramp from 0.8 V | 0 | 0 | 0 | 0 | |
-| sag_deep, sag_shallow (own): failed checks of a sag to 0.8 V and to 1.2 V and a slow return | 0 | 0, 0 | 0, 0 | 0, 0 | |
-| late_reference (own): failed checks at vdd, 1.50 V and 1.635 V | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | |
-| op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 345 mV | 455 mV | 181 mV | |
+| function_tt, function: failed checks of the whole-macro scenario | 0 | 0 | 0 | 0 |  |
+| trip_fall: falling trip, nominal | 1.590 to 1.650 V | 1.6200 V | 1.6202 V | 1.6202 V | 1.6208 / 1.6211 / 1.6209 V |
+| trip_fall: mean - 3 sigma to mean + 3 sigma, 30 samples | within 1.590 to 1.650 V | 1.6096 to 1.6307 V | 1.6097 to 1.6309 V | 1.6100 to 1.6306 V |  |
+| trip_fall: mean and sigma of the same samples |  | 1.6202 V, 3.51 mV | 1.6203 V, 3.54 mV | 1.6203 V, 3.43 mV |  |
+| trip_held (own): samples with bod high or por_n low on a 1.98 V and a 1.71 V rail before the sweep | 0 | 0 of 30 | 0 of 30 | 0 of 30 |  |
+| hysteresis, nominal, on a 1 mV/us sweep | 20 to 40 mV | 29.4 mV | 29.6 mV | 29.0 mV | 27.5 / 27.5 / 27.4 mV |
+| bod_delay: 1.70 to 1.55 V step | at most 1 us | 0.60 us | 0.69 us | 0.54 us |  |
+| por_ramp: first por_n rise less rising trip, 10 us ramp | at least 0 mV | 149 mV | 58 mV | 329 mV |  |
+| por_ramp_model: the same on a 1 ms ramp | at least 0 mV |  |  |  | 0.28 / 0.31 / 0.26 mV |
+| model_trip: model's falling trip against the transistors' | at most 5 mV |  |  |  | 0.76 / 0.87 / 0.69 mV |
+| wake: pd falling to a valid bod | at most 5 us | 3.35 us | 3.74 us | 3.05 us |  |
+| supply_current: analog, enabled | at most 20 uA (tt) | 8.17 uA | 6.77 uA | 10.69 uA |  |
+| reference current, enabled | reported | 0.99 uA | 0.90 uA | 1.11 uA |  |
+| pd_current: analog, power-down, 16 to 24 us after the ramp | at most 200 nA (ff_hot) | 16.9 nA | 18.8 nA | 15.9 nA |  |
+| pd_sequencer: sequencer in power-down, clock running | reported | 68.5 nA | 59.9 nA | 100.7 nA |  |
+| pd_sequencer_stopped (own): the same, clock stopped | reported | 0.92 nA | 0.75 nA | 8.92 nA |  |
+| offset: comparator, referred to the rail, sigma of 30 samples (stretch) | at most 3 mV | 2.46 mV |  |  |  |
+| bias_startup: settling after a ramp and after enable | at most 2 us | 0.235 us | 0.260 us | 0.217 us |  |
+| seq_bench: failed checks of the sequencer testbench and the macro testbench around the model | 0 | 0 of 351 |  |  |  |
+| flow: violations; worst slack, slow and fast corners, 5% derate | 0; at least 0 ns | 0; 0.426 ns, 0.176 ns |  |  |  |
+| pd_settled (own): analog power-down current 140 to 190 us after the ramp | at most 200 nA | 1.41 nA | 1.44 nA | 2.46 nA |  |
+| failsafe (own): rail_ok with the bias forced off, on a slow ramp from 0.8 V, and with en rising on held rails | 0 | 0 | 0 | 0 |  |
+| por_reset (own): release, lockout and dips of the armed front end | 0 | 0 | 0 | 0 |  |
+| sag_deep, sag_shallow (own): sags to 0.8 V and 1.2 V and a slow return | 0 | 0, 0 | 0, 0 | 0, 0 |  |
+| outage (own): outages from RUN, 100 ns and 5 ns falls, wake from OFF | 0 | 0 | 0 | 0 |  |
+| late_reference (own): at vdd, 1.50 V and 1.635 V | 0 | 0 at each | 0 at each | 0 at each |  |
+| held_rail (own): rails held at 0.9, 1.0, 1.1, 1.2, 1.35 and 1.5 V | 0 | 0 at each | 0 at each | 0 at each |  |
+| range_held (own): front end in RUN on 1.71 to 1.98 V at 0, 27 and 85 C | 0 | 0 at each | 0 at each | 0 at each |  |
+| range_droop (own): front end in RUN and power-down, twelve droops from 1.98 V to 1.71 V | 0 | 0 | 0 | 0 |  |
+| range_droop_run (own): whole macro in RUN, droops with 2, 5 and 20 ns edges | 0 | 0 at each | 0 at each | 0 at each |  |
+| range_droop_pd (own): worst wake after a droop in power-down | at most 5 us | 3.31 us | 3.51 us | 3.11 us |  |
+| op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 344.7 mV | 454.6 mV | 180.5 mV |  |
 
-The rows below moved with the lock block and the split re-arm, or are new.
-Their figures come from the clean-clone run of `.ci/run` on commit 5b39987
-(8 cores, empty HOME, 2026-12-27), which had not finished when these notes
-were written: its simulation rows had ended, and they are given here. The
-rows missed at one corner are on the pending list with their cause. The other
-figures name their own runs (one `signoff sim` run at each corner).
+The trip points and the hysteresis come from the trip bench's 1 mV/us
+sweep; the model gives the hysteresis of a static rail. In that run the
+macro deck had no device bypass and each held-rail level was held for
+60 us; the commits after it bypass settled devices in the macro deck and
+hold each level for 30 us, to cut CI's time (design notes, "CI over its
+time limit"). They were not run through CI here.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| wake: pd falling to a valid bod | at most 5 us | 3.35 us | 3.54 us | 3.15 us | clean clone, 5b39987 |
-| supply_current: analog, enabled | at most 20 uA (tt) | 8.91 uA | 6.75 uA | 16.0 uA | clean clone, 5b39987 |
-| pd_current: analog, power-down | at most 200 nA (ff_hot) | 16.8 nA | 18.8 nA | 15.8 nA | clean clone, 5b39987 |
-| por_ramp: first por_n rise less rising trip | at least 0 mV | 149 mV | 58 mV | 330 mV | clean clone, 5b39987 |
-| bod_delay | at most 1 us | 0.57 us | 0.66 us | 0.52 us | clean clone, 5b39987 |
-| model_trip; por_ramp_model | at most 5 mV; at least 0 mV | 1.21 mV; 0.28 mV | 0.77 mV; 0.31 mV | 0.93 mV; 0.26 mV | clean clone, 5b39987 |
-| outage (own): outages from RUN, 100 ns and 5 ns falls, wake from OFF | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
-| sag_deep, sag_shallow (own) | 0 | 0, 0 | 0, 0 | 0, 0 | clean clone, 5b39987 |
-| function_tt, function: whole-macro scenario | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
-| held_rail (own): rails held at 0.9, 1.0, 1.1, 1.2, 1.35, 1.5 V | 0 | 0 at each | 0 at each | 0 at each | clean clone, 5b39987 |
-| por_reset (own): failed checks; release; lockout, 10 mV/us; headroom | 0; above 1.1 V; 1.0 V to 0.1 V under release | 0; 1.401 V; 1.261 V; 1.317 V | 0; 1.514 V; 1.384 V; 1.439 V | 1 (missed, pending); 1.172 V; 1.030 V; 1.145 V | failed checks from the clean clone of 5b39987, levels from the por bench on 21d1611 |
-| range_droop (own): front end in RUN and power-down, twelve droops | 0 | 0 | 13 (missed, pending) | 0 | clean clone, 5b39987 |
-| range_droop_run (own): whole macro in RUN, one run an edge | 0 | 0, 0, 0 | 5, 5, 5 (missed, pending) | 0, 0, 0 | clean clone, 5b39987 |
-| range_droop_pd (own): worst wake after a droop in power-down | at most 5 us | 3.41 us | no wake (missed, pending) | 3.31 us | clean clone, 5b39987 |
-| failsafe (own): with en rising on rails held at 0.9 to 1.5 V | 0 | 0 | 0 | 0 | clean clone, 5b39987 |
-
-In the same run 36 of the 90 mismatch runs of trip_fall stopped before the
-sweep with bod still asserted at 1.70 V, so that row gave no figure; the
-likely cause is the headroom tap's mismatch (pending list, trip_fall).
-
-The supply current rose by 1.5 uA at tt and 6.3 uA at ff_hot with the lock
-block. A probe of the block alone (outside CI) gives 1.51 uA at tt and
-6.32 uA at ff_hot: each tap node sits near 0.77 V in RUN, where the reader's
-pfet is already on, so both reader devices conduct. The pending list records
-it with the fix that the probe points to (lock_reader_current).
+The same run signed off the drawn core alone (`signoff/llano_core.toml`):
+zero DRC errors in Magic's and the kit's KLayout rules, an LVS match of 70
+devices, and bias_startup on the extracted core as in the table. It caught
+all five planted faults of the macro (two in the sequencer, three in
+circuits, one of which moves the model bench's trip error) and the layout
+fault of the core.
 
 The sequencer's hold buffers are buf_2, whose simulated leakage agrees with
 its Liberty figure as closely as any cell's; the dlygate4sd3_1 of the third
 stage drew 158 nA each at ss_cold in the kit's model (design notes, "Hold
 buffers that leak in the kit's model"). The power bench also prints the
-Liberty leakage sum of the routed cells (0.20, 0.093 and 512 nA at the
-nearest Liberty corners), which the datasheet sets beside these figures.
-The same run
-signed off the drawn core alone (`signoff/llano_core.toml`): zero DRC
-errors in Magic's and the kit's KLayout rules, an LVS match of 70 devices,
-and bias_startup at 0.235, 0.260 and 0.217 us on the extracted core.
+Liberty leakage sum of the routed cells (0.20, 0.093 and 512 nA at the nearest Liberty
+corners), which the datasheet sets beside these figures.
 
 Rows that hold the core, schematic against extracted. The extracted column
 is the run above. The schematic column comes from `signoff sim` runs on the
-schematic core during the design: the trip and hysteresis from the trip
-bench's nominal sample before the layout (commit 24d4c3d, the earlier
-330 us sweep, which gave the same trips within 0.06 mV), the bod delay from
-the step bench with the schematic core in place of the extraction, the
-offset from the offset bench's 30 samples (commit 24d4c3d), and the margins
-from the op bench of the run above, which simulates both.
+schematic core: the trip and hysteresis from the trip bench's nominal
+sample before the layout and before the lock block (commit 24d4c3d, the
+earlier 330 us sweep, which gave the same trips within 0.06 mV), the bod
+delay from the step bench with the schematic core in place of the
+extraction, also before the lock block, the offset from the offset bench's
+30 samples on commit b56f3c3, and the margins from the op bench of the run
+above, which simulates both.
 
 | Row | Limit | tt, schematic / extracted | ss_cold, schematic / extracted | ff_hot, schematic / extracted |
 |---|---|---|---|---|
-| trip_fall, nominal | 1.590 to 1.650 V | 1.6205 / 1.6196 V | 1.6207 / 1.6197 V | 1.6202 / 1.6200 V |
-| hysteresis, nominal | 20 to 40 mV | 28.4 / 29.8 mV | 28.4 / 30.0 mV | 28.5 / 29.2 mV |
-| bod_delay | at most 1 us | 0.50 / 0.57 us | 0.57 / 0.66 us | 0.47 / 0.52 us |
-| offset, sigma (stretch) | at most 3 mV | 2.86 / 2.46 mV | | |
+| trip_fall, nominal | 1.590 to 1.650 V | 1.6205 / 1.6200 V | 1.6207 / 1.6202 V | 1.6202 / 1.6202 V |
+| hysteresis, nominal | 20 to 40 mV | 28.4 / 29.4 mV | 28.4 / 29.6 mV | 28.5 / 29.0 mV |
+| bod_delay | at most 1 us | 0.50 / 0.60 us | 0.57 / 0.69 us | 0.47 / 0.54 us |
+| offset, sigma (stretch) | at most 3 mV | 2.74 / 2.46 mV | | |
 | op_saturation, worst margin | at least 0 mV | 344.6 / 344.7 mV | 454.4 / 454.6 mV | 181.3 / 180.5 mV |
 
 The trip's mismatch spread was not run on the schematic core since its
@@ -233,17 +218,17 @@ mirror changed. The whole list of what is not met or not built yet is
 `signoff/pending`, which CI prints. The datasheet, `doc/datasheet.rst`,
 gives every row with its run, the main curves and the known limits.
 
-That run ended in SIGNOFF PASS for both configurations, with all four
-planted faults of the macro (two in the sequencer, two in circuits, one of
-which moves the model bench's trip error) and the layout fault of the core
-caught. It took 32 minutes 48 seconds of wall time and 12,650 core-seconds.
-The clean-clone run of commit 7dcb202 took 100 minutes on an earlier machine,
-which is not a like-for-like figure; the design notes give the CPU of each
-bench before and after on this one. Its longest runs were the
-macro bench (1745 to 1797 s) and the power bench (691 to 756 s); the design
-notes give every run's time. CI therefore still misses its 30-minute aim,
-and the power runs the 10 minutes that a run other than the macro may take
-(ci_time on the pending list).
+That run took 7,484 s (2 h 5 min) of wall time on this machine, more than
+CI's limit of 7,200 s, and the machine also carried short probes of about
+1,500 core-seconds beside it. This machine runs the benches 2.5 to 3 times
+slower than the one of the earlier CI figures (the ramp deck of commit
+9d02040 took 485 s here against 156 to 191 s there). The macro runs took
+5,388 to 5,554 s each, and the spec runs ended at 7,094 s, after which the
+planted faults took 389 s. The two commits after that run cut the macro's
+and the held-rail runs for that reason; they have not been through a whole
+CI run here. CI misses its 30-minute aim, and every whole-macro run the 10
+minutes that a run other than the macro may take (ci_time on the pending
+list).
 
 ## Using it
 
@@ -272,11 +257,11 @@ On a fresh machine, `.ci/run` installs the packages and then calls
 does. `.ci/run` installs pytest and matplotlib with pip, because the tests of
 the plot script draw small plots.
 
-The clean-clone run of the results took 33 minutes on 8 cores, against the
-30 minutes that the specification aims CI at. The macro and power benches,
-which simulate the sequencer's routed cells on transistors, take 12 to 30
-minutes each under a full load, most of it in the bench clock's edges. The
-design notes give each run's time.
+The clean-clone run of the results took 2 h 5 min on this machine's 8
+cores, against the 30 minutes that the specification aims CI at. The macro and
+power benches, which simulate the sequencer's routed kit cells on
+transistors, take 30 to 90 minutes each under a full load, most of it in
+the bench clock's edges. The design notes give each run's time.
 
 ## Layout of the sources
 
