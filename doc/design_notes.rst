@@ -1950,8 +1950,11 @@ devices as well. At reltol = 1e-4 the power deck's wake at ss_cold, which
 rests on the same settle count as the macro's release by 26 us, did not
 move with bypass, and the macro's first 28 us at ss_cold with bypass
 released por_n at 22.70 us with bod low at 26 us (875 s of CPU beside the
-CI run's last nine runs). The rest of the macro scenario was not run with
-bypass before it went into CI.
+CI run's last nine runs). The macro's first 68 us with bypass at tt and
+ff_hot, with every check up to the wake at vdd (release, no trip above
+1.65 V, brown-out at 1.55 V, recovery, power-down and wake), passed with 0
+errors; its wakes near the trip, from 68 us on, and the whole scenario at
+ss_cold were not run with bypass before it went into CI.
 
 The held-rail runs now hold each level for 30 us after the 10 us ramp, not
 60 us, because their 18 runs were the largest share of CI's CPU. Every event
