@@ -175,11 +175,7 @@ specification's, and rows marked "own" are the project's.
 | op_saturation (own): worst vds - vdsat of the devices that must saturate | at least 0 mV | 344.7 mV | 454.6 mV | 180.5 mV |  |
 
 The trip points and the hysteresis come from the trip bench's 1 mV/us
-sweep; the model gives the hysteresis of a static rail. In that run the
-macro deck had no device bypass and each held-rail level was held for
-60 us; the commits after it bypass settled devices in the macro deck and
-hold each level for 30 us, to cut CI's time (design notes, "CI over its
-time limit"). They were not run through CI here.
+sweep; the model gives the hysteresis of a static rail.
 
 The same run signed off the drawn core alone (`signoff/llano_core.toml`):
 zero DRC errors in Magic's and the kit's KLayout rules, an LVS match of 70
@@ -224,9 +220,11 @@ CI's limit of 7,200 s, and the machine also carried short probes of about
 slower than the one of the earlier CI figures (the ramp deck of commit
 9d02040 took 485 s here against 156 to 191 s there). The macro runs took
 5,388 to 5,554 s each, and the spec runs ended at 7,094 s, after which the
-planted faults took 389 s. The two commits after that run cut the macro's
-and the held-rail runs for that reason; they have not been through a whole
-CI run here. CI misses its 30-minute aim, and every whole-macro run the 10
+planted faults took 389 s. In that run the macro deck had no device bypass
+and each held-rail level was held for 60 us; the two commits after it
+bypass settled devices in the macro deck and hold each level for 30 us, for
+that reason (design notes, "CI over its time limit"), and have not been
+through a whole CI run here. CI misses its 30-minute aim, and every whole-macro run the 10
 minutes that a run other than the macro may take (ci_time on the pending
 list).
 
